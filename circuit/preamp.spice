@@ -1,0 +1,89 @@
+* ==============================================================================
+* preamp.spice    PMOS-input preamplifier with bled poly loads
+* ==============================================================================
+
+.subckt preamp inp inn outp outn vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* Every current follows (vdd - Vsg)/Rb, and the output common mode follows the
+* ratio of load to bias resistor, so the sheet-resistance corner cancels. A
+* wide diode keeps Vsg and its corner spread small. L = 4 keeps channel-length
+* modulation from skewing the mirrors, because the diode and the tail see very
+* different Vsd at the ss and ff corners (with L = 1 the ff to ss spread of the
+* output common mode grew from 1.7 to 2.1).
+
+* diode
+xmpd   bias  bias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=20  l=4 nf=4
++      ad=2.9   as=4.35  pd=21.16  ps=31.74
+
+* bias resistor, 4 x 100 um
+xrb1   bias  rb1   vss   sky130_fd_pr__res_high_po w=0.35 l=100
+xrb2   rb1   rb2   vss   sky130_fd_pr__res_high_po w=0.35 l=100
+xrb3   rb2   rb3   vss   sky130_fd_pr__res_high_po w=0.35 l=100
+xrb4   rb3   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=100
+
+* tail, 6 x diode
+xmpt   tail  bias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=24
++      ad=17.4  as=18.85 pd=126.96 ps=137.54
+
+* sink bias, 1 x diode into an NMOS diode
+xmpb   nbias bias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=20  l=4 nf=4
++      ad=2.9   as=4.35  pd=21.16  ps=31.74
+xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
++      ad=0.29  as=0.58  pd=2.58   ps=5.16
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+* The pair is kept small because its gate capacitance sits on the top plates
+* and changes with the residue, which skews the weights of the array. At
+* 40/0.75 each input adds 70 to 90 fF. Half the width gives 40 to 55 fF but
+* raises the mismatch offset of the preamp from 1.6 to 2.2 mV rms (30 draws at
+* tt).
+* L = 0.5 gave 18.0 dB at ff, because its output resistance came down to the
+* order of the load.
+
+* The n-well is tied to vdd, not to the common source. With the well on the
+* source the sources sat at 0.92 V at ff, 85 C, which left the pair 0.06 V of
+* drain room and 14.8 dB of gain. Body effect lifts the sources and restores
+* the room.
+
+xmpp   outn  inp   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40  l=0.75 nf=8
++      ad=5.8   as=7.25  pd=42.32  ps=52.9
+xmpn   outp  inn   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40  l=0.75 nf=8
++      ad=5.8   as=7.25  pd=42.32  ps=52.9
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+* NMOS sinks at 1.5 x the sink bias take about half of each pair current, so
+* the poly loads can be 130 kohm at an output common mode near 0.55 V. Gain
+* follows the load, while the common mode follows the load times the
+* difference of two mirrored currents, which still tracks the ratio of load
+* to bias resistor. L = 4 keeps the sinks above 5 Mohm.
+
+xmbp   outp  nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
++      ad=0.58  as=0.58  pd=5.16   ps=5.16
+xmbn   outn  nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
++      ad=0.58  as=0.58  pd=5.16   ps=5.16
+
+xrlp   outp  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
+xrln   outn  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
+
+* ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+* Anti-parallel low-Vt diodes limit the differential swing in overload, so the
+* drain of the on side stays well below the pair's source and less charge is
+* kicked back onto the floating top plates. They take the recovery error at ff
+* from 0.016 to 0.003 LSB for about a fifth of the bandwidth. At the 0.1 V of
+* a small residue they leave the gain unchanged.
+
+xmcp   outp  outp  outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcn   outn  outn  outp  vss   sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+.ends preamp

@@ -1,0 +1,90 @@
+* ==============================================================================
+* strongarm_latch.spice    PMOS-input StrongARM latch with SR output latch
+* ==============================================================================
+
+.subckt strongarm_latch inp inn clk q vdd vss
+
+* ------------------------------------------------------------------------------
+* Clock inverter
+* ------------------------------------------------------------------------------
+* One inverted clock drives both the tail (on while clk is high) and the reset
+* switches (on while clk is low).
+
+xmci   clkb clk  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmcp   clkb clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15
++      ad=0.435  as=0.435  pd=3.58 ps=3.58
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+* The preamp outputs sit at 0.4 to 0.73 V over the corners, which leaves a
+* standard-Vt PMOS almost no overdrive at 1.62 V, -20 C, so the input pair is
+* low-Vt.
+
+* tail
+xmt    tl   clkb vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+xm1    dp   inp  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2    dn   inn  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled pair, sp rises when inp is above inn
+xm3    sn   sp   dp   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4    sp   sn   dn   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5    sn   sp   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6    sp   sn   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset
+xmr1   dp   clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr2   dn   clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3   sp   clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr4   sn   clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+* The buffers have a high threshold (wide PMOS, narrow NMOS), so the common-mode
+* rise of sp and sn before regeneration does not reach the NAND latch.
+
+xmbp1  spb  sp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15
++      ad=0.29   as=0.29   pd=2.58 ps=2.58
+xmbn1  spb  sp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbp2  snb  sn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15
++      ad=0.29   as=0.29   pd=2.58 ps=2.58
+xmbn2  snb  sn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* q = nand(spb, qb)
+xmqp1  q    spb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqp2  q    qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn1  q    spb  nq   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqn2  nq   qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* qb = nand(snb, q)
+xmbp3  qb   snb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbp4  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbn3  qb   snb  nqb  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbn4  nqb  q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends strongarm_latch
