@@ -1,0 +1,146 @@
+============
+Design notes
+============
+
+Each design failure met while building the converter is kept here with its
+cause and its fix. The figures name the bench and corner that gave them, from
+the schematic.
+
+1. Array steps compressed by the preamp's input pair
+=====================================================
+
+The first dac_steps run at tt_1v80_27c measured an LSB of 1.54 mV where 2.27 mV
+was expected, with group 7 at +3.9 % and the lower groups near -5 % of their
+binary shares. The preamp's first input pair (W = 200 um, L = 1.5 um on each
+side) put about 1.2 pF of gate capacitance on each top plate, against 2.4 pF of
+array. The capacitance changes with the top-plate voltage, so steps taken far
+from Vcm are weighted differently from those near it. With the preamp replaced
+by 30 fF on each plate, the same bench gave an LSB of 2.27 mV and every group
+within 0.001 %.
+
+The control sequence of dac_steps was also changed. It first left the residual
+near -170 LSB for the whole run, so that the top plates sat 0.2 V from Vcm. It
+now samples Vd = -170 LSB, so that the fixed sequence brings the residual to
+zero as a conversion does. With the first preamp this reduced the worst weight
+error to 2.9 %, which is still above the 2 % row. The fix is a preamp with a
+small input capacitance.
+
+2. Controller stepping twice in each period
+===========================================
+
+In the first co-simulation the controller advanced two periods on every
+clock. An adc_bridge with in_low below in_high gives an unknown state between
+its thresholds, and Icarus takes both 1 to X and X to 0 as falling edges. The
+bridges now have a single threshold at vdd/2.
+
+3. Controller vectors in reverse order
+======================================
+
+With clk listed first on the d_cosim instance nothing toggled. d_cosim gives
+the first net of each list to the most significant bit of the vector. The
+wrapper reverses both vectors, so that the instance lists bits from 0 up.
+
+4. Controller outputs unknown without a reset edge
+==================================================
+
+With rst_n high from time zero the registers stayed unknown, because a
+rising edge from X is no reset. The benches hold rst_n low for the first
+20 ns.
+
+5. Driver phase gap too short at ff
+===================================
+
+The first smp_drv delay chain (three stages at L = 1.5 um) gave a gap of
+1.00 ns after smp at ff_1v98_85c, at the edge of the 1 ns that the phase order
+needs. The chain now uses L = 1.7 um, and the smp and smp_top chains L = 1.1
+um, which gives at least 1.33 ns for every gap at ff.
+
+6. Top-switch kick read as a sampling error
+===========================================
+
+sample_settling first read the plates when smp fell and found 14 mV (6 LSB)
+of error on the P side. The top switch opens 2 ns before smp and kicks top_p
+by 26 mV, which couples onto plates that cannot settle back through 5 kohm in
+2 ns. With bottom-plate sampling the charge is fixed when the top switch
+opens, so the bench now reads the plates when smp_top falls.
+
+7. Low overdrive and leakage of the low-Vt devices at L = 0.15 um
+=================================================================
+
+At L = 0.15 um the low-Vt NMOS has a threshold near 0.77 V at ss, -20 C,
+which left the Vcm leg only 0.23 V of overdrive, and at ff, 85 C the top
+switch leaked about 0.75 nA for each device, about 1 LSB over a conversion.
+Both now use L = 0.5 um (threshold 0.68 V, 0.32 V of overdrive at 1.595 V,
+and about 0.1 nA of leakage).
+
+8. First preamp sizing
+======================
+
+An input pair at L = 0.35 um had an Early voltage near 0.7 V and gave a gain
+of 4.6. The pair went to L = 1.5 um. With its n-well on its common source the
+pair reached at most 6.7 to 7.9 of gain at ff_1v98_85c, because its sources
+sat only 0.2 V above the 0.6 V input. The well is tied to vdd, and body
+effect lifts the sources by about 0.2 V. A bias mirror at L = 1 um widened
+the spread of output common mode between ss and ff to a ratio of 2.1, and the
+mirror went to L = 4 um (ratio 1.67). Overload recovery at ff was 0.84 LSB,
+because the side that took the whole tail current rose above the pair's
+sources and shifted the floating top plates by about 0.1 V in common mode.
+Two anti-parallel clamp devices across the outputs brought it to 0.079 LSB.
+
+9. SR latch start-up in the offset bench
+========================================
+
+At ss the operating point can leave the NAND SR latch at mid-rail, so that q
+rose 4.8 ns into the run and the first delay came out negative. The offset
+bench measures q only after 140 ns, once the latch has been clocked.
+
+10. Net Vref charge at the start of sampling
+============================================
+
+convert at tt_1v80_27c gave a net Vref charge of -89 fC in the 10 ns after
+sampling starts. The current shows a pulse into Vref 0.2 to 0.5 ns after
+sample rises, when the Vref legs' gates go to vdd and their gate charge
+returns to the source. The same charge is drawn again when the legs turn on,
+so it nets to zero over a conversion. The shoot-through that the driver phase
+prevents would be charge delivered by Vref, which is 1.7 fC in the same
+window. The bench prints both figures, and the own row holds the delivered
+charge.
+
+11. Preamp input capacitance
+============================
+
+The first preamp met its own rows but loaded each top plate with 0.62 to 0.74
+pF of gate, which gave dac_steps weight errors of -2.3 %, -1.8 % and +6.1 % at
+tt, ss and ff against the 2 % row (entry 1). The second cut uses a 40/0.75 um
+pair (79 fF per input at tt) and keeps the gain with NMOS current sinks
+beside the loads. The sinks are mirrored from the same resistor branch and
+take about half of each pair current, so the loads can be 130 kohm at the
+same output common mode. Sinks of 2.5 times the bias (83 % of the pair
+current) first dropped the output common mode to 0.14 V at ss, because it is
+then the small difference of two currents, and 1.5 times was kept. A 20/0.5
+um pair gave only 16.2 dB at ff, because of its low output resistance at
+0.3 V of drain room, so L went to 0.75 um. W = 20 um halved the capacitance
+but raised the offset sigma to 4.9 mV over 10 draws at tt, so W = 40 um was
+kept (3.8 mV). The weight errors are now -0.49 %, -0.31 % and +0.29 %.
+
+12. Whole-circuit run time on one core
+======================================
+
+The plan budgets one whole-circuit run of nine conversions at 5 minutes on
+one core. An earlier session measured 4 min 25 s on another machine. On
+2026-12-25, on this machine with nothing else running, `signoff sim
+signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1` took 7 min 11 s and
+then 6 min 27 s, and ngspice alone on the same deck took 5 min 14 s. The
+budget is missed here. ngspice's rusage shows the cause: 35225 accepted and
+10396 rejected timepoints with 153 thousand Newton iterations, and 214 s of
+the 312 s of analysis spent loading the matrix of about 870 BSIM4 devices,
+666 of them in the eighteen switch drivers (37 each, for the interlock). The
+bench already saves only the nodes that it measures.
+
+Attempt 1 raised the transient's largest step from 2 ns to 10 ns and to 20 ns
+(the deck unchanged otherwise). Accepted timepoints fell by 15 % only (to
+30028 and 29821), since the steps are set by the controller's edges and the
+switching that follows, not by the largest step; the change was not kept.
+The two runs were made side by side, so their wall times (8 min) are not
+comparable. Not tried yet: a driver with fewer devices that keeps the
+break-before-make interlock. The miss stands in the open items.

@@ -1,0 +1,125 @@
+=============
+Design review
+=============
+
+The plan of the converter was reviewed before design by reading and
+arithmetic, with no circuit simulated. A second reading of the plan and the
+specification added R1 and R2. Each fault is listed in the following table
+with its failing case, its severity, the fix and the test or run that covers
+it. A cover written in the future tense belongs to a part that is not built
+yet, and that part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A dead LSB-down unit or a dead group 0 moves each of the eight codes
+       by 1 LSB at most, while hundreds of codes go missing. The 2 LSB limit
+       and the model cannot see it.
+     - serious
+     - The array's every step is measured on transistors.
+     - Bench dac_steps at every corner, with rows on each group's weight
+       (within 2 %) and on both LSB-down steps (0.8 to 1.2 LSB toward zero).
+       The planted fault nl_exchanged must fail it.
+   * - DR2
+     - With "up and dn together as Vcm", a controller written to its port
+       names drives 00, every leg turns off and the plates float. An nl
+       driver wired as the mirror of pl steps up.
+     - serious
+     - One driver code: 00 Vcm, 10 Vref, 01 ground, 11 read as Vcm. The
+       LSB-down units take up = 0 and dn = lsb_down_p or lsb_down_n on both
+       sides. Buffers do not invert.
+     - dac_steps, and the planted fault nl_exchanged. The controller's own
+       bench will check up, down and lsb_down in each state.
+   * - DR3
+     - Read as "the eight decisions after D1 move the groups", the sequence
+       gives codes 12 to 1011 for the eight levels, and a reference model
+       built the same way agrees with it.
+     - moderate
+     - D1 to D8 move groups 7 to 0, D9 selects the LSB-down unit, D10 ends
+       the conversion.
+     - Row function_typ on the whole circuit. The controller's bench will
+       hold the known answers (code 571, group k at the end of period
+       14 - k, lsb_down_n at the start of period 16 for 571).
+   * - DR4
+     - A 9.5 fF unit and weight-scaled legs put 0.47 pJ or more of junction
+       charge on Vref, so the stretch energy is missed at tt and ss.
+     - moderate
+     - Energy budgeted at each corner with the kit's unit. Driver legs are
+       sized for settling and not scaled with weight.
+     - convert prints vref_energy_pj at every corner. The extracted array
+       will be compared with 81 Cu Vref^2 plus the parasitic charge.
+   * - DR5
+     - Capacitance from a group's bottom route to its own top plate adds to
+       that group alone. 1 Cu of it on group 7 moves levels 452 and 571 by
+       2 LSB.
+     - moderate
+     - 0.25 LSB layout term (0.14 Cu beyond a group's share). Bottom trunks
+       run parallel to the top straps or cross every unit equally.
+     - Will be covered by the array's own row in its analog configuration,
+       by levels_error on the extracted array, and by a model test.
+   * - DR6
+     - A standard-Vt gate passes almost nothing from 0.7 to 1.05 V at ss,
+       1.62 V, -20 C, so three levels are sampled 20 to 50 LSB wrong while
+       typical passes.
+     - serious
+     - Low-Vt input switches sized at 0.85 V, ss, -20 C and 1.595 V, with
+       low-Vt Vcm legs and top switch.
+     - Bench sample_settling at every corner (0.1 LSB row), switch_ron at
+       every corner, and convert at ss_1v62_m20c.
+   * - DR7
+     - At ss, 1.62 V, -20 C the preamp tail is left with 0.16 to 0.25 V and
+       a resistor bias falls to 0.64 of typical, so the output common mode
+       drops to 0.26 V and the gain to 6 or 7.
+     - moderate
+     - Tail saturated with 0.15 V at 1.595 V, output common mode of 0.3 V
+       or more at ss, low-Vt bias diode on a resistor ratio. The pair's
+       n-well is tied to vdd rather than to its common source, because at
+       ff, 85 C the well-on-source pair leaves too little drain room for a
+       gain of 8.
+     - Bench preamp_ac at every corner (gain, bandwidth, tail margin) and
+       comparator_noise at every corner.
+   * - DR8
+     - At the start of sampling the input switches close while the driver
+       legs are still on, so Vref reaches ground through two switches for
+       0.5 to 1 ns.
+     - moderate
+     - A third phase, smp_drv, turns the legs off before the input switches
+       close and on after they open.
+     - convert prints vref_sample_fc, the Vref charge in the 10 ns after
+       sampling starts.
+   * - DR9
+     - At ff, 1.98 V with 25 mV of ripple the 1.8 V devices see 2.005 V,
+       above the 1.95 V up to which the kit characterises them.
+     - moderate
+     - None in the design, because the supply range is fixed. Every device
+       stays within vdd.
+     - The datasheet's absolute-maximum table will state it.
+   * - R1
+     - A group 5 LSB short of its step passes dac_steps, and the eight
+       levels leave wide residuals, so a code near quarter scale (259) can
+       end 4 LSB low without any row failing. Slow recovery of the preamp
+       from overload acts the same way.
+     - moderate
+     - Preamp recovery is budgeted: from a large residual to near zero, the
+       preamp's input-referred output at the latch edge is within 0.25 LSB
+       of its settled value.
+     - Bench preamp_recovery at every corner (0.25 LSB row), and the
+       settling row of dac_steps, which holds the top-plate difference 1 ns
+       before each latch edge within 0.25 LSB of its settled value.
+   * - R2
+     - A sampling switch that is weak only near 0.8 V settles DC inputs, so
+       sample_settling passes, but distorts a near-Nyquist sine. The model
+       sees only mismatch, noise and offset.
+     - moderate
+     - The switch's on-resistance is measured against input level, and the
+       signal-dependent tracking error is held by a row. The model will
+       take the measured resistance into its near-Nyquist SNDR.
+     - Bench switch_ron at every corner, with its own row. The model part
+       is not built yet.
