@@ -55,7 +55,7 @@ Every figure in the following table comes from the schematic (no layout is extra
 | Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.002 | 0.004 | 0.003 |
 | Latch delay for 0.5 LSB (ns) | 10 | 0.56 | 1.05 | 0.39 |
 
-The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is missed at tt and ss. One whole-circuit run of nine conversions took 7 min 11 s and then 6 min 27 s on one core (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, two runs of 2026-12-25 with nothing else running), which misses the plan's budget of 5 minutes and stands in the open items. That CI run took 8 min 24 s on 8 cores, package installation included.
+The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is missed at tt and ss. One whole-circuit run of nine conversions took 7 min 11 s and then 6 min 27 s on one core (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, two runs of 2026-12-25 with nothing else running), which misses the plan's budget of 5 minutes and stands in the open items. The CI runs of this tree on a clean clone took 8 min 24 s, 9 min 46 s and 13 min 10 s on 8 cores, package installation included, with the same figures each time.
 
 ## 3 Use
 
