@@ -5,14 +5,14 @@
 .subckt smp sample smp smp_b vdd vss
 
 * delay
-* Three inverters of L = 1.1 um set the delay that separates the
+* Three inverters of L = 1.25 um set the delay that separates the
 * phases. Delay grows with L squared, so this length trims the gaps.
-xndelay1   delay_1       sample        vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay1   delay_1       sample        vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xndelay2   delay_2       delay_1       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay2   delay_2       delay_1       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xndelay3   slow          delay_2       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay3   slow          delay_2       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndelay1   delay_1       sample        vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.25  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay1   delay_1       sample        vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndelay2   delay_2       delay_1       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.25  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay2   delay_2       delay_1       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndelay3   slow          delay_2       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.25  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay3   slow          delay_2       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * edge restore
 xnrestore  delayed       slow          vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,13 +5,13 @@
 .subckt smp_drv sample smp_drv vdd vss
 
 * fall delay
-* L = 1.7 um keeps the fall at least 1 ns behind smp at ff_1v98_85c.
-xndelay1   delay_1       sample        vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.7   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay1   delay_1       sample        vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.7   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xndelay2   delay_2       delay_1       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.7   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay2   delay_2       delay_1       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.7   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xndelay3   slow          delay_2       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.7   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdelay3   slow          delay_2       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.7   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* L = 1.85 um keeps the fall 1.3 ns or more behind smp at ff_1v98_85c.
+xndelay1   delay_1       sample        vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay1   delay_1       sample        vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.85  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndelay2   delay_2       delay_1       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay2   delay_2       delay_1       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.85  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xndelay3   slow          delay_2       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1.85  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdelay3   slow          delay_2       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1.85  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * edge restore
 xnrestore  delayed       slow          vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
