@@ -3,8 +3,7 @@
 * ==============================================================================
 * Typed out by circuit/cdac_array_gen.py; edit the script, not this file.
 * One instance for each unit, so that each unit draws its own mismatch.
-* The cw_ capacitors are estimated wire and plate loads until the array
-* is drawn and extracted.
+* Wire loads come from the extracted layout, layout/cdac_array.tcl.
 
 .subckt cdac_array top_p top_n p7 p6 p5 p4 p3 p2 p1 p0 pl n7 n6 n5 n4 n3 n2 n1 n0 nl vss
 
@@ -137,7 +136,6 @@ xcp7_124 top_p p7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp7_125 top_p p7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp7_126 top_p p7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp7_127 top_p p7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p7 p7 vss 76.8f
 
 * group 6, side p
 xcp6_0 top_p p6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -204,7 +202,6 @@ xcp6_60 top_p p6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp6_61 top_p p6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp6_62 top_p p6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp6_63 top_p p6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p6 p6 vss 38.4f
 
 * group 5, side p
 xcp5_0 top_p p5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -239,7 +236,6 @@ xcp5_28 top_p p5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_29 top_p p5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_30 top_p p5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_31 top_p p5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p5 p5 vss 19.2f
 
 * group 4, side p
 xcp4_0 top_p p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -258,7 +254,6 @@ xcp4_12 top_p p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_13 top_p p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_14 top_p p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_15 top_p p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p4 p4 vss 9.6f
 
 * group 3, side p
 xcp3_0 top_p p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -269,28 +264,22 @@ xcp3_4 top_p p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_5 top_p p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_6 top_p p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_7 top_p p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p3 p3 vss 4.8f
 
 * group 2, side p
 xcp2_0 top_p p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 top_p p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_2 top_p p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_3 top_p p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p2 p2 vss 2.4f
 
 * group 1, side p
 xcp1_0 top_p p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_1 top_p p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p1 p1 vss 1.2f
 
 * group 0, side p
 xcp0_0 top_p p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_p0 p0 vss 0.6f
 
 * LSB-down unit, side p
 xcpl_0 top_p pl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_pl pl vss 0.6f
-cw_top_p top_p vss 40f
 
 * group 7, side n
 xcn7_0 top_n n7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -421,7 +410,6 @@ xcn7_124 top_n n7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn7_125 top_n n7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn7_126 top_n n7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn7_127 top_n n7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n7 n7 vss 76.8f
 
 * group 6, side n
 xcn6_0 top_n n6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -488,7 +476,6 @@ xcn6_60 top_n n6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn6_61 top_n n6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn6_62 top_n n6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn6_63 top_n n6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n6 n6 vss 38.4f
 
 * group 5, side n
 xcn5_0 top_n n5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -523,7 +510,6 @@ xcn5_28 top_n n5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn5_29 top_n n5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn5_30 top_n n5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn5_31 top_n n5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n5 n5 vss 19.2f
 
 * group 4, side n
 xcn4_0 top_n n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -542,7 +528,6 @@ xcn4_12 top_n n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn4_13 top_n n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn4_14 top_n n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn4_15 top_n n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n4 n4 vss 9.6f
 
 * group 3, side n
 xcn3_0 top_n n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -553,28 +538,22 @@ xcn3_4 top_n n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn3_5 top_n n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn3_6 top_n n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn3_7 top_n n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n3 n3 vss 4.8f
 
 * group 2, side n
 xcn2_0 top_n n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_1 top_n n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_2 top_n n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn2_3 top_n n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n2 n2 vss 2.4f
 
 * group 1, side n
 xcn1_0 top_n n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_1 top_n n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n1 n1 vss 1.2f
 
 * group 0, side n
 xcn0_0 top_n n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_n0 n0 vss 0.6f
 
 * LSB-down unit, side n
 xcnl_0 top_n nl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cw_nl nl vss 0.6f
-cw_top_n top_n vss 40f
 
 * dummy ring
 xcd_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -10,8 +10,6 @@ UNIT_W_UM = 2.0
 UNIT_L_UM = 2.0
 GROUPS = 8
 DUMMIES = 100             # ring around the two mirrored 16 x 16 sides: 18 x 34 - 512
-PLATE_FF_PER_UNIT = 0.6   # metal 3 bottom plate 0.5 fF and its group route 0.1 fF
-TOP_WIRE_FF = 40.0        # metal 4 top straps over one side
 
 
 def unit(name, top, bottom):
@@ -26,12 +24,9 @@ def side(letter, top):
         lines.append(f"* group {group}, side {letter}")
         for index in range(2 ** group):
             lines.append(unit(f"c{letter}{group}_{index}", top, bottom))
-        lines.append(f"cw_{bottom} {bottom} vss {PLATE_FF_PER_UNIT * 2 ** group:g}f")
         lines.append("")
     lines.append(f"* LSB-down unit, side {letter}")
     lines.append(unit(f"c{letter}l_0", top, f"{letter}l"))
-    lines.append(f"cw_{letter}l {letter}l vss {PLATE_FF_PER_UNIT:g}f")
-    lines.append(f"cw_{top} {top} vss {TOP_WIRE_FF:g}f")
     lines.append("")
     return lines
 
@@ -46,8 +41,7 @@ def netlist():
         "* " + "=" * 78,
         "* Typed out by circuit/cdac_array_gen.py; edit the script, not this file.",
         "* One instance for each unit, so that each unit draws its own mismatch.",
-        "* The cw_ capacitors are estimated wire and plate loads until the array",
-        "* is drawn and extracted.",
+        "* Wire loads come from the extracted layout, layout/cdac_array.tcl.",
         "",
         ".subckt cdac_array " + " ".join(ports),
         "",
