@@ -8,10 +8,13 @@ SEED    ?= 7
 SAMPLES ?= 30
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl netlists typ corners mc test pytest signoff clean
+.PHONY: all rtl netlists draw layout pex png typ corners mc test pytest signoff clean
 
-all: rtl netlists
+all: rtl netlists draw
 
 include rtl/Makefile.inc
 
@@ -23,6 +26,30 @@ netlists: circuit/cdac_array.spice
 
 circuit/cdac_array.spice: circuit/cdac_array_gen.py
 	$(PYTHON) circuit/cdac_array_gen.py $@
+
+# ------------------------------------------------------------------------------
+# Capacitor array layout
+# ------------------------------------------------------------------------------
+
+draw: build/layout/cdac_array.gds
+
+# Magic exits 0 after a script error, so the GDS is removed first and looked for after.
+build/layout/cdac_array.gds: layout/cdac_array.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_array.tcl \
+		</dev/null >draw.log 2>&1
+	@test -s $@ || { tail -5 build/layout/draw.log; exit 1; }
+
+layout: draw
+	signoff run signoff/cdac_array.toml --only drc,lvs
+
+pex: all
+	signoff extract signoff/cdac_array.toml cdac_array
+	signoff sim $(CONFIG) convert --corner tt_1v80_27c
+
+png: draw
+	$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/cdac_array.gds doc/cdac_array.png
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -205,15 +205,37 @@ rect metal3 $left_x [expr {$y - $plate_height}] $right_x [expr {$y + $plate_heig
 set y [row_y -1]
 rect metal4 $left_x [expr {$y - 0.4}] $right_x [expr {$y + 0.4}]
 
+# Substrate tap along the left side, so that the substrate under the array
+# extracts as vss and not as a floating node between every pair of nets.
+
+set tap_x [expr {$left_x - 2.0}]
+set tap_y1 [expr {[row_y -1] - $plate_height}]
+set tap_y2 [expr {[row_y 16] + $plate_height}]
+proc tap_rect {layer inset} {
+    global tap_x tap_y1 tap_y2
+    rect $layer [expr {$tap_x + $inset}] [expr {$tap_y1 + $inset}] \
+        [expr {$tap_x + 1.6 - $inset}] [expr {$tap_y2 - $inset}]
+}
+tap_rect psubdiff 0.0
+tap_rect locali 0.1
+tap_rect psubdiffcont 0.2
+tap_rect metal1 0.2
+tap_rect mcon 0.3
+tap_rect metal2 0.2
+tap_rect via1 0.35
+tap_rect via2 0.35
+rect metal3 $tap_x $tap_y1 $left_x $tap_y2
+
 # ------------------------------------------------------------------------------
 # Top plates
 # ------------------------------------------------------------------------------
 # One m4 strap down each column, joined by a bus between row 15 and the
-# dummy row, over its own side only.
+# dummy row, over its own side only. Straps run on half a row below row 0,
+# so that row 0 keeps the strap's overlap of its plates that other rows have.
 
 set bus_y1 [expr {[row_y 15] + 1.8 - $bus_width / 2}]
 set bus_y2 [expr {$bus_y1 + $bus_width}]
-set strap_y1 [expr {[row_y 0] - $top_half}]
+set strap_y1 [expr {[row_y 0] - $row_pitch / 2}]
 foreach side {p n} {
     set xs {}
     for {set i 0} {$i < $column_count} {incr i} {
