@@ -31,15 +31,14 @@ circuit/cdac_array.spice: circuit/cdac_array_gen.py
 # Capacitor array layout
 # ------------------------------------------------------------------------------
 
-draw: build/layout/cdac_array.gds
-
-# Magic exits 0 after a script error, so the GDS is removed first and looked for after.
-build/layout/cdac_array.gds: layout/cdac_array.tcl
-	@mkdir -p $(dir $@)
-	rm -f $@
+# Drawn every time, since it takes a second and a fault's copy may not keep
+# file times. Magic exits 0 after a script error, so the GDS is looked for.
+draw:
+	@mkdir -p build/layout
+	rm -f build/layout/cdac_array.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_array.tcl \
 		</dev/null >draw.log 2>&1
-	@test -s $@ || { tail -5 build/layout/draw.log; exit 1; }
+	@test -s build/layout/cdac_array.gds || { tail -5 build/layout/draw.log; exit 1; }
 
 layout: draw
 	signoff run signoff/cdac_array.toml --only drc,lvs
