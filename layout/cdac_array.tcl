@@ -8,8 +8,10 @@
 # Placement of one side
 # ------------------------------------------------------------------------------
 # Row 15 first, column 0 on the outer edge; the N side is the mirror image.
-# Digits are groups, l is the LSB-down unit. Each column holds each of its
-# groups in one unbroken run, since its runs reach their trunks in a staircase.
+# Digits are groups, l is the LSB-down unit. Groups 0 to 2 sit at the foot of
+# the two middle columns, next to where the trunks leave, to keep their routes
+# short. Each column holds each of its groups in one unbroken run, since its
+# runs reach their trunks in a staircase.
 
 set side_map {
     7675767337675767
@@ -43,8 +45,6 @@ set plate_height 1.2
 set top_left     -1.535
 set top_right    0.075
 set pad_left     1.43
-set pad_right    1.91
-set top_half     0.805
 
 set trunk_width  0.4
 set trunk_space  0.4
