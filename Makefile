@@ -8,14 +8,18 @@ SEED    ?= 7
 SAMPLES ?= 30
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSINGS        := ff_1v62_85c ss_1v62_m20c_rclow ff_1v98_85c_rchigh
 CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
-.PHONY: all rtl netlists typ corners mc mc-convert crossings test pytest signoff clean
+.PHONY: all rtl netlists draw layout pex png typ corners mc mc-convert crossings \
+        test pytest signoff clean
 
-all: rtl netlists
+all: rtl netlists draw
 
 include rtl/Makefile.inc
 
@@ -27,6 +31,29 @@ netlists: circuit/cdac_array.spice
 
 circuit/cdac_array.spice: circuit/cdac_array_gen.py
 	$(PYTHON) circuit/cdac_array_gen.py $@
+
+# ------------------------------------------------------------------------------
+# Capacitor array layout
+# ------------------------------------------------------------------------------
+
+# Drawn every time, since it takes a second and a fault's copy may not keep
+# file times. Magic exits 0 after a script error, so the GDS is looked for.
+draw:
+	@mkdir -p build/layout
+	rm -f build/layout/cdac_array.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_array.tcl \
+		</dev/null >draw.log 2>&1
+	@test -s build/layout/cdac_array.gds || { tail -5 build/layout/draw.log; exit 1; }
+
+layout: draw
+	signoff run signoff/cdac_array.toml --only drc,lvs
+
+pex: all
+	signoff extract signoff/cdac_array.toml cdac_array
+	signoff sim $(CONFIG) convert --corner tt_1v80_27c
+
+png: draw
+	$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/cdac_array.gds doc/cdac_array.png
 
 # ------------------------------------------------------------------------------
 # Benches
