@@ -88,12 +88,18 @@ mc-convert: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side and share the cores. Each one's output
+# is printed whole once it ends.
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: all
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	signoff run signoff/$*.toml -j $(JOBS)
 
 test: all pytest signoff
 	@echo "open items (signoff/pending):"

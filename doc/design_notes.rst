@@ -144,3 +144,46 @@ switching that follows, not by the largest step; the change was not kept.
 The two runs were made side by side, so their wall times (8 min) are not
 comparable. Not tried yet: a driver with fewer devices that keeps the
 break-before-make interlock. The miss stands in the open items.
+
+13. Start-of-sampling gap at ff
+===============================
+
+The new bench phases measures the three sample phases with the whole core as
+their load, at vdd/2. At ff_1v98_85c it gave 1.054 ns from smp_drv rising to
+smp_b falling, at the edge of the 1 ns that the phase order needs (the
+earlier figure of 1.33 ns in entry 5 was taken on smp, not on smp_b, which
+switches one stage later). Lengthening the smp delay chain from L = 1.1 um to
+1.25 um would have taken the margin from the gap at the end of sampling, so
+the smp_drv chain went from L = 1.7 um to 1.85 um as well. The shortest gap
+at ff is now 1.35 ns (signoff sim sweep/crossings.toml phases, out folder
+build/runs/lead_ph, 2026-12-25), and phase_gap is a row at every corner.
+
+14. Mirrored dummies with floating top plates
+=============================================
+
+The first LVS of the drawn array found 54 nets against the schematic's 21,
+with 33 dummies appearing as bottom plates only, and DRC reported 924 Magic
+and 66 KLayout metal 4 spacing errors. The metal 4 bar that ties a dummy's
+top plate to its bottom contact had been widened by 0.1 um in a fixed x
+direction, so on mirrored dummies it stopped 0.1 um short of the contact.
+The offsets are now taken along each column's facing side.
+
+15. Row 0 short of strap overlap
+================================
+
+In the first extraction each unit's bottom plate coupled 0.597 fF to its own
+top plate in row 0 against 0.693 fF elsewhere, because the metal 4 straps
+started at row 0's top plate while every other row had strap over its metal 3
+border above and below. Group 0 and the LSB-down unit sit only in row 0, so
+group 0 read -0.0097 Cu, 0.65 of its bound at tt and 0.78 at ff. The straps
+now start half a row below row 0, which gives -0.0023 Cu. A metal 4 shield
+over the trunk channels changed p7's coupling by less than 0.5 % and broke
+the wide-metal spacing rule, so it was dropped.
+
+16. Floating substrate under the array
+======================================
+
+The array first had no tap, so Magic extracted a node untied_substrate
+coupled to every net (45 fF to p7, 19 fF to each top plate). A p+ tap strip
+along the left side, joined to the vss ring in metal 3, now makes the
+substrate extract as vss.

@@ -4,7 +4,8 @@ Design review
 
 The plan of the converter was reviewed before design by reading and
 arithmetic, with no circuit simulated. A second reading of the plan and the
-specification added R1 and R2. Each fault is listed in the following table
+specification added R1 and R2, and a reading of the plan for the layout, the
+model and the logic added LR1 to LR5. Each fault is listed in the following table
 with its failing case, its severity, the fix and the test or run that covers
 it. A cover written in the future tense belongs to a part that is not built
 yet, and that part stands in signoff/pending.
@@ -62,8 +63,9 @@ yet, and that part stands in signoff/pending.
      - moderate
      - 0.25 LSB layout term (0.14 Cu beyond a group's share). Bottom trunks
        run parallel to the top straps or cross every unit equally.
-     - Will be covered by the array's own row in its analog configuration,
-       by levels_error on the extracted array, and by a model test.
+     - Row array_weights in signoff/cdac_array.toml and levels_error with
+       the extracted array, at every corner. The model test with a known
+       answer will come with the model.
    * - DR6
      - A standard-Vt gate passes almost nothing from 0.7 to 1.05 V at ss,
        1.62 V, -20 C, so three levels are sampled 20 to 50 LSB wrong while
@@ -123,3 +125,55 @@ yet, and that part stands in signoff/pending.
        take the measured resistance into its near-Nyquist SNDR.
      - Bench switch_ron at every corner, with its own row. The model part
        is not built yet.
+   * - LR1
+     - A bound of 0.14 Cu on every group lets one metal 3 route that crosses
+       about seven top straps (0.076 Cu) onto group 0, which then fails
+       dac_weight by 6 to 9 %. A Cu taken from the kit or from p0 alone
+       reads exact ratios 0.24 Cu off, and coupling to the other side's top
+       plate goes unseen.
+     - serious
+     - Normalised differential weights, C_k = C(pk to top_p) - C(pk to
+       top_n), Cu = (sum of C_k + C_l) / 256, each group within
+       min(0.14, 0.015 x 2^k) Cu and the LSB-down unit within 0.15 Cu. The
+       small groups sit at the foot of the middle columns, next to their
+       trunks.
+     - Row array_weights on the extracted array in signoff/cdac_array.toml,
+       and dac_weight with the extracted array in the whole circuit.
+   * - LR2
+     - Once the array is simulated from its layout, a slip in its schematic
+       reaches only LVS, and LVS passes one unit more or less on a group of
+       128.
+     - serious
+     - The layout fault is placed on a group of 64 units or fewer. The
+       array row, not LVS, guards groups 6 and 7. The circuit fault that
+       must move a model figure goes into a cell that stays schematic.
+     - Fault layout_unit_regrouped (a group 2 unit routed to group 1),
+       caught by LVS, and row array_weights. The model's fault will come
+       with the model.
+   * - LR3
+     - The eight levels are pairs c and 1023 - c, so weight errors cancel in
+       the mean code error, and a model that ignores the array's parasitics
+       agrees with the transistors.
+     - serious
+     - An own row on the worst per-level code difference of model and
+       transistors, 1 LSB or less.
+     - Will be the agreement bench's own row.
+   * - LR4
+     - Six whole-circuit runs of 6.5 to 7 minutes, three more for the
+       agreement, and the array's extraction, LVS and fault put CI at 24 to
+       42 minutes against 30.
+     - moderate
+     - A switch driver with a lean decode, the configurations run side by
+       side, and a model that takes the comparator's offset without
+       mismatch.
+     - The one-core time of convert and the CI time on a clean clone, given
+       in the README.
+   * - LR5
+     - With every register on the falling edge and no port constraints,
+       setup slack is about 97 ns and hold is positive by construction, so
+       the flow rows cannot fail.
+     - moderate
+     - Clock of 100 ns with waveform {50 100}, comp arriving 10 ns after the
+       rising edge and every output required within 5 ns of the falling
+       edge. The bridges take the flow's slow-corner delay.
+     - Will be the flow bench's rows flow_setup and flow_hold.
