@@ -98,7 +98,7 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 signoff: all
 	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
 
-signoff-%:
+$(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml -j $(JOBS)
 
 test: all pytest signoff
