@@ -65,28 +65,28 @@ xs1 in p1 smp smp_b vdd 0 sample_switch units=2
 xs0 in p0 smp smp_b vdd 0 sample_switch units=1
 xsl in pl smp smp_b vdd 0 sample_switch units=1
 
-xd7 p7 vref vcm smp_drv pa pb vdd 0 switch_driver
-xd6 p6 vref vcm smp_drv pb pa vdd 0 switch_driver
-xd5 p5 vref vcm smp_drv pa pb vdd 0 switch_driver
-xd4 p4 vref vcm smp_drv pb pa vdd 0 switch_driver
-xd3 p3 vref vcm smp_drv pa pb vdd 0 switch_driver
-xd2 p2 vref vcm smp_drv pb pa vdd 0 switch_driver
-xd1 p1 vref vcm smp_drv pa pb vdd 0 switch_driver
-xd0 p0 vref vcm smp_drv pb pa vdd 0 switch_driver
-xdl pl vref vcm smp_drv 0  pa vdd 0 switch_driver
+xd7 p7 vref vcm smp_drv pa pb vdd 0 switch_driver units=128
+xd6 p6 vref vcm smp_drv pb pa vdd 0 switch_driver units=64
+xd5 p5 vref vcm smp_drv pa pb vdd 0 switch_driver units=32
+xd4 p4 vref vcm smp_drv pb pa vdd 0 switch_driver units=16
+xd3 p3 vref vcm smp_drv pa pb vdd 0 switch_driver units=8
+xd2 p2 vref vcm smp_drv pb pa vdd 0 switch_driver units=4
+xd1 p1 vref vcm smp_drv pa pb vdd 0 switch_driver units=2
+xd0 p0 vref vcm smp_drv pb pa vdd 0 switch_driver units=1
+xdl pl vref vcm smp_drv 0  pa vdd 0 switch_driver units=1
 
 * ------------------------------------------------------------------------------
 * N side, drivers held at Vcm
 * ------------------------------------------------------------------------------
-xe7 n7 vref vcm 0 0 0 vdd 0 switch_driver
-xe6 n6 vref vcm 0 0 0 vdd 0 switch_driver
-xe5 n5 vref vcm 0 0 0 vdd 0 switch_driver
-xe4 n4 vref vcm 0 0 0 vdd 0 switch_driver
-xe3 n3 vref vcm 0 0 0 vdd 0 switch_driver
-xe2 n2 vref vcm 0 0 0 vdd 0 switch_driver
-xe1 n1 vref vcm 0 0 0 vdd 0 switch_driver
-xe0 n0 vref vcm 0 0 0 vdd 0 switch_driver
-xel nl vref vcm 0 0 0 vdd 0 switch_driver
+xe7 n7 vref vcm 0 0 0 vdd 0 switch_driver units=128
+xe6 n6 vref vcm 0 0 0 vdd 0 switch_driver units=64
+xe5 n5 vref vcm 0 0 0 vdd 0 switch_driver units=32
+xe4 n4 vref vcm 0 0 0 vdd 0 switch_driver units=16
+xe3 n3 vref vcm 0 0 0 vdd 0 switch_driver units=8
+xe2 n2 vref vcm 0 0 0 vdd 0 switch_driver units=4
+xe1 n1 vref vcm 0 0 0 vdd 0 switch_driver units=2
+xe0 n0 vref vcm 0 0 0 vdd 0 switch_driver units=1
+xel nl vref vcm 0 0 0 vdd 0 switch_driver units=1
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -63,29 +63,29 @@ xsw_n0 vinn n0 smp smp_b vdd vss sample_switch units=1
 xsw_nl vinn nl smp smp_b vdd vss sample_switch units=1
 
 * ------------------------------------------------------------------------------
-* Switch drivers
+* Switch drivers, legs scaled with group weight
 * ------------------------------------------------------------------------------
 * P group k takes (up, dn), N group k takes (dn, up). The LSB-down units
 * take up = 0 on both sides, with nothing exchanged.
 
-xdrv_p7 p7 vref vcm smp_drv bu7 bd7 vdd vss switch_driver
-xdrv_p6 p6 vref vcm smp_drv bu6 bd6 vdd vss switch_driver
-xdrv_p5 p5 vref vcm smp_drv bu5 bd5 vdd vss switch_driver
-xdrv_p4 p4 vref vcm smp_drv bu4 bd4 vdd vss switch_driver
-xdrv_p3 p3 vref vcm smp_drv bu3 bd3 vdd vss switch_driver
-xdrv_p2 p2 vref vcm smp_drv bu2 bd2 vdd vss switch_driver
-xdrv_p1 p1 vref vcm smp_drv bu1 bd1 vdd vss switch_driver
-xdrv_p0 p0 vref vcm smp_drv bu0 bd0 vdd vss switch_driver
-xdrv_pl pl vref vcm smp_drv vss blp vdd vss switch_driver
-xdrv_n7 n7 vref vcm smp_drv bd7 bu7 vdd vss switch_driver
-xdrv_n6 n6 vref vcm smp_drv bd6 bu6 vdd vss switch_driver
-xdrv_n5 n5 vref vcm smp_drv bd5 bu5 vdd vss switch_driver
-xdrv_n4 n4 vref vcm smp_drv bd4 bu4 vdd vss switch_driver
-xdrv_n3 n3 vref vcm smp_drv bd3 bu3 vdd vss switch_driver
-xdrv_n2 n2 vref vcm smp_drv bd2 bu2 vdd vss switch_driver
-xdrv_n1 n1 vref vcm smp_drv bd1 bu1 vdd vss switch_driver
-xdrv_n0 n0 vref vcm smp_drv bd0 bu0 vdd vss switch_driver
-xdrv_nl nl vref vcm smp_drv vss bln vdd vss switch_driver
+xdrv_p7 p7 vref vcm smp_drv bu7 bd7 vdd vss switch_driver units=128
+xdrv_p6 p6 vref vcm smp_drv bu6 bd6 vdd vss switch_driver units=64
+xdrv_p5 p5 vref vcm smp_drv bu5 bd5 vdd vss switch_driver units=32
+xdrv_p4 p4 vref vcm smp_drv bu4 bd4 vdd vss switch_driver units=16
+xdrv_p3 p3 vref vcm smp_drv bu3 bd3 vdd vss switch_driver units=8
+xdrv_p2 p2 vref vcm smp_drv bu2 bd2 vdd vss switch_driver units=4
+xdrv_p1 p1 vref vcm smp_drv bu1 bd1 vdd vss switch_driver units=2
+xdrv_p0 p0 vref vcm smp_drv bu0 bd0 vdd vss switch_driver units=1
+xdrv_pl pl vref vcm smp_drv vss blp vdd vss switch_driver units=1
+xdrv_n7 n7 vref vcm smp_drv bd7 bu7 vdd vss switch_driver units=128
+xdrv_n6 n6 vref vcm smp_drv bd6 bu6 vdd vss switch_driver units=64
+xdrv_n5 n5 vref vcm smp_drv bd5 bu5 vdd vss switch_driver units=32
+xdrv_n4 n4 vref vcm smp_drv bd4 bu4 vdd vss switch_driver units=16
+xdrv_n3 n3 vref vcm smp_drv bd3 bu3 vdd vss switch_driver units=8
+xdrv_n2 n2 vref vcm smp_drv bd2 bu2 vdd vss switch_driver units=4
+xdrv_n1 n1 vref vcm smp_drv bd1 bu1 vdd vss switch_driver units=2
+xdrv_n0 n0 vref vcm smp_drv bd0 bu0 vdd vss switch_driver units=1
+xdrv_nl nl vref vcm smp_drv vss bln vdd vss switch_driver units=1
 
 * ------------------------------------------------------------------------------
 * Array, top switch and comparator
