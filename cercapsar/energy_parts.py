@@ -16,7 +16,7 @@ from cercapsar import measure
 VREF = 1.2
 VCM = 0.6
 GROUPS = 8
-PLATE_FF_PER_UNIT = 0.6    # cw_ loads, as circuit/cdac_array_gen.py types them
+PLATE_FF_PER_UNIT = 0.6    # estimated plate and route load of the undrawn array
 UNIT_FF = {"tt_1v80_27c": 9.25, "ss_1v62_m20c": 11.24, "ff_1v98_85c": 7.52}
 PLATES = [(str(group), 2 ** group) for group in reversed(range(GROUPS))] + [("l", 1)]
 
