@@ -187,3 +187,139 @@ The array first had no tap, so Magic extracted a node untied_substrate
 coupled to every net (45 fF to p7, 19 fF to each top plate). A p+ tap strip
 along the left side, joined to the vss ring in metal 3, now makes the
 substrate extract as vss.
+
+17. Switch driver decode and run time
+=====================================
+
+The eighteen switch drivers held 666 of the core's 868 transistors, because
+each used a 37-device decode of full static gates with four-device stacks for
+the interlock. One whole-circuit run took 6.5 to 7 minutes on one core
+(entry 12). The decode now has 20 devices and keeps break-before-make by
+where each gate draws its charge rather than by delay. The Vref gate is
+discharged only through the Vcm gate, and the Vcm gate is charged only from
+the Vref gate, so neither leg can turn on while the other conducts. The
+ground and Vcm gates hold each other down through NMOS devices of the ground
+leg's type. The request pull-downs of the Vcm gate sink up into dn and dn
+into up, which gives 11 = Vcm with two devices. The core now has 616
+transistors. A scratch bench of a group 7 driver at the three corners showed
+no two legs conducting at once (taken as 0.15 V of gate overdrive), and at
+most 0.34 ns for decode and interlock at ss. It was not repeated for the
+smaller groups.
+
+The run time of convert at tt_1v80_27c on one core is given in the following
+table. The machine was shared, so each pair was run side by side with the
+load named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Array
+     - Before
+     - After
+     - Other load
+   * - driver_20, driver_21
+     - schematic, estimated loads
+     - 7 min 25 s
+     - 4 min 08 s
+     - one other ngspice run
+   * - driver_1, driver_16
+     - schematic, estimated loads
+     - 9 min 14 s
+     - 4 min 37 s
+     - 3 to 6 other ngspice runs
+   * - time_schematic, time_extracted
+     - bare schematic, extracted
+     -
+     - 3 min 51 s, 4 min 02 s
+     - none, the two side by side
+
+18. Vref energy: one leg size for every group
+=============================================
+
+Every driver first had group 7's legs (12/0.35 um Vref PMOS, 8/0.5 um Vcm
+NMOS and 2/0.15 um ground NMOS). At tt the Vref legs' channel charge cost
+0.114 pJ (157 fC formed, 62 fC returned when sampling starts), and the Vcm
+legs cost 0.150 pJ, because their channel charge (161 fC) is left on the
+floating plates as they turn off and is made up from Vref. The legs now
+scale with the units parameter at about 220 kohm per unit at ss and
+1.595 V (2.5 ns with an 11.24 fF unit, 12 time constants in the 30 ns
+allowance where 0.25 LSB of the largest step needs 7), with the kit's least
+width as the floor.
+
+The energy account of the following table was made by
+``python3 -m cercapsar.energy_parts`` on the schematic with its estimated
+loads of 0.6 fF per unit, before the array was drawn. The ideal, top-plate
+and wire parts come from the array network in Python with the corner's unit
+(the ideal part is 81.06 Cu Vref^2), the top-plate load from the LSB that
+dac_steps measured. The device parts come from a plate bench in three
+variants (full, input switches replaced by ideal switches, and leg
+junctions set to zero), and the Vref legs' channel charge from the device
+model. Figures are in pJ, before and after the driver change, and the
+measured row is convert (runs driver_1 to driver_3 before, driver_16 to
+driver_18 after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Ideal switching of the units
+     - 1.080, 1.080
+     - 1.312, 1.312
+     - 0.878, 0.878
+   * - Top-plate load
+     - 0.028, 0.028
+     - 0.027, 0.027
+     - 0.034, 0.034
+   * - Estimated bottom-plate loads
+     - 0.110, 0.110
+     - 0.110, 0.110
+     - 0.110, 0.110
+   * - Input switches, junctions and overlaps
+     - 0.063, 0.062
+     - 0.068, 0.067
+     - 0.059, 0.057
+   * - Leg drain junctions and overlaps
+     - 0.010, 0.003
+     - 0.013, 0.004
+     - 0.008, 0.003
+   * - Vref legs' channel charge
+     - 0.114, 0.014
+     - 0.082, 0.010
+     - 0.146, 0.018
+   * - Rest of the driver, mostly Vcm legs' channel charge
+     - 0.150, 0.021
+     - 0.128, 0.017
+     - 0.171, 0.026
+   * - Sum
+     - 1.555, 1.319
+     - 1.740, 1.547
+     - 1.406, 1.126
+   * - Measured by convert
+     - 1.524, 1.316
+     - 1.714, 1.544
+     - 1.377, 1.136
+   * - Sum against measured
+     - +2.1 %, +0.2 %
+     - +1.5 %, +0.2 %
+     - +2.2 %, -1.0 %
+
+Gate-drain overlaps are small in these models (0.02 fF/um) and sit inside
+the junction figures. The Vref source resistance adds no charge. The
+LSB-down unit is inside the ideal part. Shoot-through at the start of
+sampling is held by the row vref_sample_charge. At ss the estimated loads,
+the top plate and the input switches already took 0.204 pJ against the
+0.19 pJ that the stretch row leaves there, so the driver alone could not
+meet it at ss.
+
+19. Plain ngspice runs of the kit
+=================================
+
+The first runs of the energy benches used plain ngspice. At ff_1v98_85c they
+stopped with "Pclm = -0.0019 is not positive" in the low-Vt NMOS of the group
+4 input switch. signoff starts ngspice with a .spiceinit that sets
+ngbehavior=hsa and ng_nomodcheck, so energy_parts writes the same file in
+its run folder.

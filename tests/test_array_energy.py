@@ -1,0 +1,80 @@
+# ==============================================================================
+# test_array_energy.py    known answers for the array's Vref energy
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from cercapsar import array_energy
+from cercapsar.measure import MeasureError
+
+SCHEMATIC = Path(__file__).resolve().parents[1] / "circuit" / "cdac_array.spice"
+VREF = array_energy.VREF
+
+
+def with_lines(tmp_path, *lines):
+    text = SCHEMATIC.read_text().replace(".ends cdac_array", "\n".join(lines) + "\n.ends cdac_array")
+    path = tmp_path / "cdac_array.spice"
+    path.write_text(text)
+    return path
+
+
+def test_units_alone_give_the_ideal_energy():
+    units, wiring = array_energy.read_array(SCHEMATIC, 1.0)
+    assert wiring == {}
+    assert array_energy.energy(units) / VREF ** 2 == pytest.approx(81.06, abs=0.01)
+
+
+def test_plate_to_vss_costs_half_the_levels():
+    # p7 goes from Vcm to Vref in four of the eight levels, and n7 in the
+    # other four, so each 1 F to vss costs 0.5 x 0.6 V x Vref on average
+    for plate in ("p7", "n7"):
+        units, wiring = array_energy.read_array(SCHEMATIC, 1.0)
+        bare = array_energy.energy(units)
+        units[(plate, "vss")] = 1.0
+        assert array_energy.energy(units) - bare == pytest.approx(0.5 * 0.6 * VREF, rel=1e-6)
+
+
+def test_coupling_between_groups_one_side():
+    # p7 and p6 moving apart draw 0.6 V twice, together once: 0.5 Vref^2 per F
+    units, _ = array_energy.read_array(SCHEMATIC, 1.0)
+    bare = array_energy.energy(units)
+    units[("p7", "p6")] = 1.0
+    assert array_energy.energy(units) - bare == pytest.approx(0.5 * VREF ** 2, rel=1e-6)
+
+
+def test_parts_add_up(tmp_path):
+    path = with_lines(tmp_path, "cw1 p7 vss 20f", "cw2 p6 p7 5f", "cw3 top_p vss 100f", "cw4 p3 top_p 2f")
+    units, wiring = array_energy.read_array(path, 9.25e-15)
+    figures = array_energy.parts(units, wiring, device_top=50e-15)
+    total = figures["units_pj"] + figures["device_top_pj"]
+    total += sum(figures[name] for name, _ in array_energy.PARTS)
+    assert total == pytest.approx(figures["array_pj"], rel=1e-12)
+    assert figures["plate_vss_ff"] == pytest.approx(20e-15)
+    assert figures["plate_plate_ff"] == pytest.approx(5e-15)
+    assert figures["top_ff"] == pytest.approx(100e-15)
+    assert figures["own_top_ff"] == pytest.approx(2e-15)
+    assert figures["plate_vss_pj"] > 0 and figures["plate_plate_pj"] > 0
+    assert figures["device_top_pj"] > 0
+
+    # each capacitor counted once: the whole network in one go
+    network = dict(units)
+    for pair, value in wiring.items():
+        network[pair] = network.get(pair, 0.0) + value
+    network[("top_p", "vss")] += 50e-15
+    network[("top_n", "vss")] = network.get(("top_n", "vss"), 0.0) + 50e-15
+    assert figures["array_pj"] == pytest.approx(array_energy.energy(network), rel=1e-9)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    path = with_lines(tmp_path, "cw1 p7 vss twenty")
+    with pytest.raises(MeasureError):
+        array_energy.read_array(path, 9.25e-15)
+
+
+def test_netlist_without_units_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text(".subckt cdac_array top_p top_n vss\ncw1 top_p vss 1f\n.ends\n")
+    with pytest.raises(MeasureError):
+        array_energy.read_array(path, 9.25e-15)
