@@ -323,3 +323,185 @@ stopped with "Pclm = -0.0019 is not positive" in the low-Vt NMOS of the group
 4 input switch. signoff starts ngspice with a .spiceinit that sets
 ngbehavior=hsa and ng_nomodcheck, so energy_parts writes the same file in
 its run folder.
+
+20. Crossing corners
+====================
+
+Each block's shortest bench and convert were run once outside CI at the
+crossings that the specification's ranges allow, with ``make crossings`` on
+the circuits of commit fd37442 (extracted array, out folder build/crossings,
+2026-12-25). Slow and cold is the ss_1v62_m20c corner of CI. The crossing
+corners are defined in sweep/crossings.toml. No block stopped working and no
+row was missed, so nothing was mended. The stretch energy of 1.5 pJ is missed
+at ff with res and cap high, where the unit is 11.24 fF. The figures are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (unit)
+     - ff, 1.62 V, 85 C, res and cap low
+     - ss, 1.62 V, -20 C, res and cap low
+     - ff, 1.98 V, 85 C, res and cap high
+   * - levels_error, eight codes exact (LSB)
+     - 0
+     - 0
+     - 0
+   * - vref_energy (pJ)
+     - 1.353
+     - 1.342
+     - 1.806
+   * - supply_current (uA)
+     - 30.9
+     - 24.1
+     - 33.6
+   * - vref_sample_charge (fC)
+     - 0.56
+     - 0.83
+     - 0.64
+   * - phase_gap (ns)
+     - 2.00
+     - 2.30
+     - 1.39
+   * - dac_weight (%)
+     - -0.63
+     - -0.72
+     - +0.66
+   * - dac_lsb_down (LSB)
+     - 0.994
+     - 0.993
+     - 1.001
+   * - dac_settling (LSB)
+     - 0.00004
+     - 0.0003
+     - 0.0030
+   * - sample_settling (LSB)
+     - 0.0009
+     - 0.0001
+     - 0.0006
+   * - switch_tracking (LSB)
+     - 0.035
+     - 0.145
+     - 0.025
+   * - preamp_gain (dB)
+     - 19.99
+     - 19.89
+     - 20.81
+   * - preamp_bandwidth (MHz)
+     - 67.0
+     - 66.3
+     - 62.6
+   * - preamp_tail (V)
+     - 0.39
+     - 0.18
+     - 0.70
+   * - preamp_current (uA)
+     - 25.2
+     - 20.5
+     - 25.0
+   * - preamp_recovery (LSB)
+     - 0.0003
+     - 0.0034
+     - 0.019
+   * - comparator_noise (mV)
+     - 0.224
+     - 0.172
+     - 0.214
+   * - latch_delay (ns)
+     - 0.59
+     - 1.05
+     - 0.39
+
+22. Mismatch at the three corners
+=================================
+
+``make mc SEED=7`` gave the comparator offset and the unit mismatch at each
+corner over 30 draws (seeds 70001 to 70030, out folder
+build/signoff/cercapsar.sim.comparator_offset+unit_cap). The comparator
+offset was also run with signoff's own seeds 1 to 30, the draws that CI takes
+at typical (out folder build/runs/mc_default). Both runs were made on
+2026-12-25 on the circuits of commit 8a49f46, whose comparator is the one of
+this tree. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Comparator offset, seeds 1 to 30, mean and sigma (mV)
+     - -0.02, 3.64
+     - 0.23, 3.93
+     - -0.22, 3.67
+   * - Comparator offset, seeds 70001 to 70030, mean and sigma (mV)
+     - 0.43, 2.05
+     - 0.34, 2.31
+     - 0.51, 2.06
+   * - Unit capacitor mismatch, seeds 70001 to 70030, sigma (%)
+     - 0.219
+     - 0.209
+     - 0.229
+
+The two sets of 30 draws differ in offset sigma by a factor of 1.8, more than
+sampling alone would usually give, so the datasheet quotes the larger set.
+The offset is reported untrimmed.
+
+The whole converter was run at tt_1v80_27c with three mismatch draws of every
+device (``make mc-convert``, seeds 1 to 3, extracted array, circuits of commit
+fd37442, out folder build/mc_convert). The codes of the eight levels are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Nominal
+     - Draw 1
+     - Draw 2
+     - Draw 3
+   * - 24
+     - 24
+     - 25
+     - 24
+     - 24
+   * - 150
+     - 150
+     - 151
+     - 150
+     - 150
+   * - 301
+     - 301
+     - 302
+     - 301
+     - 300
+   * - 452
+     - 452
+     - 453
+     - 452
+     - 451
+   * - 571
+     - 571
+     - 572
+     - 571
+     - 571
+   * - 722
+     - 722
+     - 723
+     - 723
+     - 722
+   * - 873
+     - 873
+     - 874
+     - 873
+     - 873
+   * - 999
+     - 999
+     - 1000
+     - 999
+     - 999
+
+Draw 1 shifts every code by +1, as a comparator offset does. Draws 2 and 3
+keep a common shift of 0 with one or two codes 1 LSB off. No code differs
+from ideal by more than its draw's common shift plus or minus 1 LSB, so the
+draws give no finding.

@@ -52,10 +52,12 @@ yet, and that part stands in signoff/pending.
      - A 9.5 fF unit and weight-scaled legs put 0.47 pJ or more of junction
        charge on Vref, so the stretch energy is missed at tt and ss.
      - moderate
-     - Energy budgeted at each corner with the kit's unit. Driver legs are
-       sized for settling and not scaled with weight.
-     - convert prints vref_energy_pj at every corner. The extracted array
-       will be compared with 81 Cu Vref^2 plus the parasitic charge.
+     - Energy budgeted at each corner with the kit's unit. Each group's
+       driver legs are sized for its own settling, with the kit's least
+       width as the floor.
+     - Row vref_energy at every corner with the extracted array, and the
+       energy accounts of the design notes (entries 18 and 21), whose parts
+       add up to convert's figure.
    * - DR5
      - Capacitance from a group's bottom route to its own top plate adds to
        that group alone. 1 Cu of it on group 7 moves levels 452 and 571 by
