@@ -420,8 +420,8 @@ corner over 30 draws (seeds 70001 to 70030, out folder
 build/signoff/cercapsar.sim.comparator_offset+unit_cap). The comparator
 offset was also run with signoff's own seeds 1 to 30, the draws that CI takes
 at typical (out folder build/runs/mc_default). Both runs were made on
-2026-12-25 on the circuits of commit 8a49f46, whose comparator is the one of
-this tree. The results are given in the following table.
+2026-12-25 with the preamp, latch and array unit of this tree, before the
+driver change, which neither bench contains. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
