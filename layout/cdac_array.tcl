@@ -12,24 +12,29 @@
 # the two middle columns, next to where the trunks leave, to keep their routes
 # short. Each column holds each of its groups in one unbroken run, since its
 # runs reach their trunks in a staircase.
+#
+# Columns of one group stand together, and group 5 takes the outer edge, so
+# that every channel but the middle one carries a single group's trunks.
+# Groups switch apart during a conversion, and the coupling between their
+# routes costs Vref charge on every step.
 
 set side_map {
-    7675767337675767
-    7675767337675767
-    7675767337675767
-    7675767337675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767447675767
-    7675767227675767
-    7675767227675767
-    7675767117675767
-    76757670l7675767
+    5777766336677775
+    5777766336677775
+    5777766336677775
+    5777766336677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766446677775
+    5777766226677775
+    5777766226677775
+    5777766116677775
+    57777660l6677775
 }
 
 # ------------------------------------------------------------------------------
@@ -48,11 +53,13 @@ set pad_left     1.43
 
 set trunk_width  0.4
 set trunk_space  0.4
+set trunk_gap    1.2     ;# between a column's trunks, each its own group
+set side_space   2.0     ;# between the P and N trunks of the middle channel
 set channel_min  2.0
 set stub_half    0.4
 set strap_half   0.4
 set bus_width    0.6
-set m2_pitch     0.8
+set m2_pitch     1.6     ;# buses run side by side along the whole side
 set m2_width     0.4
 
 # ------------------------------------------------------------------------------
@@ -126,6 +133,13 @@ proc column_runs {column} {
     return $runs
 }
 
+proc stack_width {column} {
+    global trunk_width trunk_gap
+    set trunks [llength [column_runs $column]]
+    if {$trunks == 0} { return 0 }
+    return [expr {$trunks * $trunk_width + ($trunks - 1) * $trunk_gap}]
+}
+
 # column x positions
 set x 0.0
 set previous {}
@@ -134,8 +148,12 @@ foreach column $columns {
     if {[llength $previous]} {
         set previous_face [lindex $previous 2]
         if {$previous_face == 1 && [lindex $column 2] == -1} {
-            set trunks [expr {[llength [column_runs $previous]] + [llength [column_runs $column]]}]
-            set channel [expr {max($channel_min, $trunk_space + $trunks * ($trunk_width + $trunk_space))}]
+            set middle $trunk_space
+            if {[lindex $previous 0] ne [lindex $column 0]} {
+                set middle $side_space
+            }
+            set channel [expr {2 * $trunk_space + $middle + [stack_width $previous] + [stack_width $column]}]
+            set channel [expr {max($channel_min, $channel)}]
             set x [expr {$x + 2 * $plate_half + $channel}]
         } else {
             set x [expr {$x + $plate_pitch}]
@@ -281,7 +299,7 @@ for {set i 0} {$i < $column_count} {incr i} {
     set k 0
     foreach run [column_runs $column] {
         lassign $run group first last
-        set near [expr {$edge + $face * ($trunk_space + $k * ($trunk_width + $trunk_space))}]
+        set near [expr {$edge + $face * ($trunk_space + $k * ($trunk_width + $trunk_gap))}]
         set far  [expr {$near + $face * $trunk_width}]
         set x1 [expr {min($near, $far)}]
         set x2 [expr {max($near, $far)}]
