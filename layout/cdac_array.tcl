@@ -57,7 +57,7 @@ set trunk_gap    1.2     ;# between a column's trunks, each its own group
 set side_space   2.0     ;# between the P and N trunks of the middle channel
 set channel_min  2.0
 set stub_half    0.4
-set strap_half   0.4
+set strap_half   0.2
 set bus_width    0.6
 set m2_pitch     1.6     ;# buses run side by side along the whole side
 set m2_width     0.4
