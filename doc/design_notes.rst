@@ -505,3 +505,96 @@ Draw 1 shifts every code by +1, as a comparator offset does. Draws 2 and 3
 keep a common shift of 0 with one or two codes 1 LSB off. No code differs
 from ideal by more than its draw's common shift plus or minus 1 LSB, so the
 draws give no finding.
+
+21. Vref energy on the extracted array
+======================================
+
+With the array drawn, convert at tt_1v80_27c took 1.549 pJ from Vref against
+1.196 pJ on the bare schematic array (runs time_extracted and
+time_schematic). ``python3 -m cercapsar.array_energy`` splits an array
+netlist's share by a linear charge model of the eight levels, with the top
+plates floating after their reset. The device load on each top plate
+(72.4, 68.0 and 101.2 fF at tt, ss and ff) is taken from the LSB that
+dac_steps measured on the bare schematic array (out folder
+build/runs/lead_lsb_bare). It goes in first, because a top-plate load changes
+what every later part costs. The model showed that coupling between
+different groups' bottom routes cost most, 237 fF and 0.177 pJ at tt. The
+columns had alternated 7, 6, 7, 5, so every channel between units put two
+groups side by side, the metal 2 buses ran at 0.4 um spacing, and the
+middle channel put p7 next to n7. The columns of one group now stand
+together with group 5 on the outer edge, so that every channel but the middle
+one carries a single group's trunks. The trunks in a column are 1.2 um apart,
+the P and N trunks of the middle channel 2.0 um, and the buses are on a
+1.6 um pitch. The top straps went from 0.8 um to 0.4 um wide. Group-to-group
+coupling fell to 89 fF, while capacitance to vss rose from 249 fF to 279 fF,
+and the energy at tt fell to 1.446 pJ. Extra space where neighbouring
+columns differ in group lengthened the top bus and gained nothing. Trunks of
+0.3 um failed DRC, because the via 2 at each drop then had no metal 3
+enclosure (96 errors in each deck), and were not kept. The array grew from
+199.9 x 71.2 um to 216.7 x 77.6 um, and its worst share in array_weights
+rose from 0.38 to 0.47 of the bound (group 3 at ff).
+
+The account of the final array is given in the following table, in pJ. The
+array parts come from array_energy on the extracted netlist at each corner's
+unit (unit_cap's unit_ff). The device parts are those of entry 18 after the
+driver change, measured with the undrawn array's estimated plate loads. The
+measured row is convert on the extracted array (runs l2_3 to l2_5 of the
+layout change, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Ideal switching of the units
+     - 1.079
+     - 1.312
+     - 0.877
+   * - Device load on the top plates
+     - 0.018
+     - 0.017
+     - 0.025
+   * - Bottom routes to their own top plate (345 fF)
+     - 0.079
+     - 0.079
+     - 0.079
+   * - Bottom plates and routes to vss (279 fF)
+     - 0.097
+     - 0.097
+     - 0.097
+   * - Between different groups (89 fF)
+     - 0.067
+     - 0.067
+     - 0.067
+   * - Top plates to vss (63 fF)
+     - 0.008
+     - 0.008
+     - 0.007
+   * - Input switches, legs and driver (entry 18)
+     - 0.100
+     - 0.098
+     - 0.104
+   * - Sum
+     - 1.447
+     - 1.677
+     - 1.256
+   * - Measured by convert
+     - 1.446
+     - 1.674
+     - 1.267
+   * - Sum against measured
+     - +0.1 %
+     - +0.2 %
+     - -0.9 %
+
+The stretch energy of 1.5 pJ is met at tt and ff and missed at ss by
+0.174 pJ. Three changes were made for it: the legs sized by group (entry 18),
+the columns grouped and the routes spaced (this entry), and the narrower
+straps (this entry). At ss the units alone take 1.312 pJ, so every other part
+together would have to stay under 0.188 pJ against 0.365 pJ now. The
+largest remaining parts, the bottom routes under their own straps and the
+plates' capacitance to vss, are set by the unit and its routing, so the miss
+is not expected to close without a smaller unit, which the kit's generator
+does not draw.
