@@ -229,9 +229,14 @@ load named.
      - 4 min 37 s
      - 3 to 6 other ngspice runs
    * - time_schematic, time_extracted
-     - bare schematic, extracted
+     - bare schematic, extracted (before its routes were spaced)
      -
      - 3 min 51 s, 4 min 02 s
+     - none, the two side by side
+   * - time2_schematic, time2_extracted
+     - bare schematic, extracted (commit 87d54aa)
+     -
+     - 3 min 34 s, 3 min 40 s
      - none, the two side by side
 
 18. Vref energy: one leg size for every group
@@ -329,12 +334,14 @@ its run folder.
 
 Each block's shortest bench and convert were run once outside CI at the
 crossings that the specification's ranges allow, with ``make crossings`` on
-the circuits of commit fd37442 (extracted array, out folder build/crossings,
-2026-12-25). Slow and cold is the ss_1v62_m20c corner of CI. The crossing
-corners are defined in sweep/crossings.toml. No block stopped working and no
-row was missed, so nothing was mended. The stretch energy of 1.5 pJ is missed
-at ff with res and cap high, where the unit is 11.24 fF. The figures are
-given in the following table.
+the circuits and layout of commit 87d54aa (extracted array, out folder
+build/crossings, 2026-12-25). Slow and cold is the ss_1v62_m20c corner of CI.
+The crossing corners are defined in sweep/crossings.toml. No block stopped
+working and no row was missed, so nothing was mended. The stretch energy of
+1.5 pJ is missed at ff with res and cap high, where the unit is 11.24 fF. An
+earlier run on the array before its routes were spaced (commit fd37442) gave
+the same codes and no miss either. The figures are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -348,33 +355,33 @@ given in the following table.
      - 0
      - 0
    * - vref_energy (pJ)
-     - 1.353
-     - 1.342
-     - 1.806
+     - 1.250
+     - 1.239
+     - 1.703
    * - supply_current (uA)
      - 30.9
-     - 24.1
-     - 33.6
+     - 24.0
+     - 33.5
    * - vref_sample_charge (fC)
-     - 0.56
-     - 0.83
-     - 0.64
+     - 0.55
+     - 0.86
+     - 0.62
    * - phase_gap (ns)
      - 2.00
      - 2.30
      - 1.39
    * - dac_weight (%)
-     - -0.63
-     - -0.72
-     - +0.66
+     - -0.61
+     - -0.70
+     - +0.76
    * - dac_lsb_down (LSB)
      - 0.994
      - 0.993
      - 1.001
    * - dac_settling (LSB)
-     - 0.00004
-     - 0.0003
-     - 0.0030
+     - 0.00005
+     - 0.00017
+     - 0.00351
    * - sample_settling (LSB)
      - 0.0009
      - 0.0001
@@ -402,7 +409,7 @@ given in the following table.
    * - preamp_recovery (LSB)
      - 0.0003
      - 0.0034
-     - 0.019
+     - 0.0188
    * - comparator_noise (mV)
      - 0.224
      - 0.172
@@ -411,100 +418,6 @@ given in the following table.
      - 0.59
      - 1.05
      - 0.39
-
-22. Mismatch at the three corners
-=================================
-
-``make mc SEED=7`` gave the comparator offset and the unit mismatch at each
-corner over 30 draws (seeds 70001 to 70030, out folder
-build/signoff/cercapsar.sim.comparator_offset+unit_cap). The comparator
-offset was also run with signoff's own seeds 1 to 30, the draws that CI takes
-at typical (out folder build/runs/mc_default). Both runs were made on
-2026-12-25 with the preamp, latch and array unit of this tree, before the
-driver change, which neither bench contains. The results are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_1v80_27c
-     - ss_1v62_m20c
-     - ff_1v98_85c
-   * - Comparator offset, seeds 1 to 30, mean and sigma (mV)
-     - -0.02, 3.64
-     - 0.23, 3.93
-     - -0.22, 3.67
-   * - Comparator offset, seeds 70001 to 70030, mean and sigma (mV)
-     - 0.43, 2.05
-     - 0.34, 2.31
-     - 0.51, 2.06
-   * - Unit capacitor mismatch, seeds 70001 to 70030, sigma (%)
-     - 0.219
-     - 0.209
-     - 0.229
-
-The two sets of 30 draws differ in offset sigma by a factor of 1.8, more than
-sampling alone would usually give, so the datasheet quotes the larger set.
-The offset is reported untrimmed.
-
-The whole converter was run at tt_1v80_27c with three mismatch draws of every
-device (``make mc-convert``, seeds 1 to 3, extracted array, circuits of commit
-fd37442, out folder build/mc_convert). The codes of the eight levels are
-given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Level
-     - Nominal
-     - Draw 1
-     - Draw 2
-     - Draw 3
-   * - 24
-     - 24
-     - 25
-     - 24
-     - 24
-   * - 150
-     - 150
-     - 151
-     - 150
-     - 150
-   * - 301
-     - 301
-     - 302
-     - 301
-     - 300
-   * - 452
-     - 452
-     - 453
-     - 452
-     - 451
-   * - 571
-     - 571
-     - 572
-     - 571
-     - 571
-   * - 722
-     - 722
-     - 723
-     - 723
-     - 722
-   * - 873
-     - 873
-     - 874
-     - 873
-     - 873
-   * - 999
-     - 999
-     - 1000
-     - 999
-     - 999
-
-Draw 1 shifts every code by +1, as a comparator offset does. Draws 2 and 3
-keep a common shift of 0 with one or two codes 1 LSB off. No code differs
-from ideal by more than its draw's common shift plus or minus 1 LSB, so the
-draws give no finding.
 
 21. Vref energy on the extracted array
 ======================================
@@ -538,8 +451,8 @@ The account of the final array is given in the following table, in pJ. The
 array parts come from array_energy on the extracted netlist at each corner's
 unit (unit_cap's unit_ff). The device parts are those of entry 18 after the
 driver change, measured with the undrawn array's estimated plate loads. The
-measured row is convert on the extracted array (runs l2_3 to l2_5 of the
-layout change, 2026-12-25).
+measured row is convert on the extracted array in the CI run on a clean
+clone of commit 87d54aa (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -598,3 +511,98 @@ largest remaining parts, the bottom routes under their own straps and the
 plates' capacitance to vss, are set by the unit and its routing, so the miss
 is not expected to close without a smaller unit, which the kit's generator
 does not draw.
+
+22. Mismatch at the three corners
+=================================
+
+``make mc SEED=7`` gave the comparator offset and the unit mismatch at each
+corner over 30 draws (seeds 70001 to 70030, out folder
+build/signoff/cercapsar.sim.comparator_offset+unit_cap). The comparator
+offset was also run with signoff's own seeds 1 to 30, the draws that CI takes
+at typical (out folder build/runs/mc_default). Both runs were made on
+2026-12-25 with the preamp, latch and array unit of this tree, before the
+driver change, which neither bench contains. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Comparator offset, seeds 1 to 30, mean and sigma (mV)
+     - -0.02, 3.64
+     - 0.23, 3.93
+     - -0.22, 3.67
+   * - Comparator offset, seeds 70001 to 70030, mean and sigma (mV)
+     - 0.43, 2.05
+     - 0.34, 2.31
+     - 0.51, 2.06
+   * - Unit capacitor mismatch, seeds 70001 to 70030, sigma (%)
+     - 0.219
+     - 0.209
+     - 0.229
+
+The two sets of 30 draws differ in offset sigma by a factor of 1.8, more than
+sampling alone would usually give, so the datasheet quotes the larger set.
+The offset is reported untrimmed.
+
+The whole converter was run at tt_1v80_27c with three mismatch draws of every
+device (``make mc-convert``, seeds 1 to 3, extracted array, circuits and
+layout of commit 87d54aa, out folder build/mc_convert). The codes of the
+eight levels are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Nominal
+     - Draw 1
+     - Draw 2
+     - Draw 3
+   * - 24
+     - 24
+     - 25
+     - 24
+     - 24
+   * - 150
+     - 150
+     - 151
+     - 150
+     - 150
+   * - 301
+     - 301
+     - 301
+     - 301
+     - 300
+   * - 452
+     - 452
+     - 453
+     - 452
+     - 452
+   * - 571
+     - 571
+     - 571
+     - 571
+     - 570
+   * - 722
+     - 722
+     - 723
+     - 723
+     - 722
+   * - 873
+     - 873
+     - 874
+     - 873
+     - 873
+   * - 999
+     - 999
+     - 1000
+     - 999
+     - 999
+
+Draw 1 shifts six codes by +1 and leaves two exact, so its common shift is
++1 LSB. Draws 2 and 3 keep a common shift of 0 with one or two codes 1 LSB
+off. No code differs from ideal by more than its draw's common shift plus or
+minus 1 LSB, so the draws give no finding. An earlier run on the array before
+its routes were spaced (commit fd37442) gave the same picture.

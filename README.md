@@ -15,14 +15,14 @@ The circuit is hand-written SPICE on the kit's devices, and the SAR controller i
  drivers, switches <──[buffer x18, clock_gate, smp_top, smp, smp_drv]<── sample compare up down lsb_down <── sar_ctrl
 ```
 
-The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them.
+The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them. The array is also drawn by layout/cdac_array.tcl, and every whole-circuit bench simulates its extracted netlist.
 
 | Block | File | Function |
 |---|---|---|
 | sample_switch | circuit/sample_switch.spice | Low-Vt transmission gate, scaled with the group weight |
 | top_switch | circuit/top_switch.spice | Holds and shorts the top plates at Vcm while sampling |
-| switch_driver | circuit/switch_driver.spice | Vref, Vcm or ground on a group's bottom plates, break-before-make |
-| cdac_array | circuit/cdac_array.spice | 2 x 256 units with 100 dummies, typed out by circuit/cdac_array_gen.py |
+| switch_driver | circuit/switch_driver.spice | Vref, Vcm or ground on a group's bottom plates, interlocked, legs sized by group |
+| cdac_array | circuit/cdac_array.spice, layout/cdac_array.tcl | 2 x 256 units with 100 dummies, typed out by circuit/cdac_array_gen.py and drawn in Magic |
 | preamp | circuit/preamp.spice | PMOS low-Vt pair with res_high_po loads and a resistor-ratio bias |
 | strongarm_latch | circuit/strongarm_latch.spice | PMOS-input StrongARM with an SR latch |
 | buffer, clock_gate | circuit/buffer.spice, circuit/clock_gate.spice | Control buffers and the latch clock (clk and compare) |
@@ -31,31 +31,41 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 
 ## 2 Results
 
-Every figure in the following table comes from the schematic (no layout is extracted yet, and the model is not built yet). They were made by the CI run of 2026-12-25 on a clean clone of the current commit (`bash .ci/run`, which runs `signoff run signoff/cercapsar.toml`), from its spec/values.csv.
+The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit 87d54aa (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml), from the spec/values.csv of each configuration. Later commits change only documents and records. The whole-circuit benches (convert, ripple, dac_steps and sample_settling) simulate the extracted array with every other block as its schematic, and the array row is held on the extracted array alone. The other figures come from block benches on the schematic.
 
-| Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c |
-|---|---|---|---|---|
-| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 |
-| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.52 | 1.71 | 1.38 |
-| Supply, Vref and Vcm current (uA) | 250 at tt | 28.9 | | |
-| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.18 | 0.17 | 0.22 |
-| Comparator offset, untrimmed, 30 draws (mV) | reported | mean -0.02, sigma 3.64 | | |
-| Unit capacitor mismatch, 30 draws (sigma, %) | 0.3 | 0.22 | | |
-| Worst group weight error, dac_steps (%) | 2 | -0.49 | -0.31 | 0.29 |
-| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.995 | 0.997 | 1.003 |
-| DAC settling at the latch edge (LSB) | 0.25 | 0.001 | 0.002 | 0.002 |
-| Sampling error, sample_settling (LSB) | 0.1 | 0.0002 | 0.0001 | 0.004 |
-| Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.20 | 0.02 |
-| Vref charge delivered as sampling starts (fC) | 10 | 2.0 | 2.6 | 1.4 |
-| Preamp gain (dB) | 18.06 | 21.1 | 20.2 | 20.7 |
-| Preamp bandwidth (MHz) | 30 | 61.5 | 49.8 | 80.5 |
-| Preamp tail margin (V) | 0 | 0.43 | 0.20 | 0.66 |
-| Preamp current (uA) | 60 | 23.3 | 15.8 | 32.6 |
-| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.002 | 0.004 | 0.003 |
-| Latch delay for 0.5 LSB (ns) | 10 | 0.56 | 1.05 | 0.39 |
+| Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
+|---|---|---|---|---|---|
+| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array |
+| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.446 | 1.674 | 1.267 | extracted array |
+| Supply, Vref and Vcm current (uA) | 250 at tt | 27.2 | | | extracted array |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.87 | 0.85 | 0.62 | extracted array |
+| Worst group weight error, dac_steps (%) | 2 | -0.67 | -0.47 | +0.98 | extracted array |
+| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.993 | 0.995 | 1.000 | extracted array |
+| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0011 | 0.0010 | extracted array |
+| Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array |
+| Array group weight error, worst share of its bound | 1 | 0.39 | 0.32 | 0.47 | extracted array alone |
+| Shortest gap between the sample phases (ns) | 1 | 1.68 | 2.30 | 1.39 | schematic |
+| Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.21 | 0.02 | schematic |
+| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.18 | 0.17 | 0.22 | schematic |
+| Comparator offset, untrimmed, 30 draws (mV) | reported | mean -0.02, sigma 3.64 | | | schematic |
+| Unit capacitor mismatch, 30 draws (sigma, %) | 0.3 | 0.22 | | | kit model |
+| Preamp gain (dB) | 18.06 | 21.1 | 20.2 | 20.7 | schematic |
+| Preamp bandwidth (MHz) | 30 | 61.5 | 49.8 | 80.5 | schematic |
+| Preamp tail margin (V) | 0 | 0.43 | 0.20 | 0.66 | schematic |
+| Preamp current (uA) | 60 | 23.3 | 15.8 | 32.6 | schematic |
+| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.002 | 0.004 | 0.003 | schematic |
+| Latch delay for 0.5 LSB (ns) | 10 | 0.56 | 1.05 | 0.39 | schematic |
 
-The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is missed at tt and ss. One whole-circuit run of nine conversions took 7 min 11 s and then 6 min 27 s on one core (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, two runs of 2026-12-25 with nothing else running), which misses the plan's budget of 5 minutes and stands in the open items. The CI runs of this tree on a clean clone took 8 min 24 s, 9 min 46 s and 13 min 10 s on 8 cores, package installation included, with the same figures each time.
+The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18 and 21). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
+
+The layout of the array is shown in the following picture, made by `make png` from the drawn GDS.
+
+![cdac_array layout](doc/cdac_array.png)
+
+One whole-circuit run of nine conversions on one core takes 3 min 40 s with the extracted array and 3 min 34 s with the bare schematic array (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, and the same with `--schematic`, out folders build/runs/time2_extracted and build/runs/time2_schematic, 2026-12-25, the two side by side with nothing else running). The plan's budget is 5 minutes, with 4.5 minutes as the aim. The CI run named above took 5 min 47 s on 8 cores, package installation included.
+
+Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
 ## 3 Use
 
@@ -65,15 +75,22 @@ The following commands are the usual ones.
 |---|---|
 | `make typ` | One whole-circuit transient at typical: nine conversions, the eight levels against their ideal codes |
 | `make corners` | The same at tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c |
-| `make mc SEED=7` | The comparator-offset and unit-capacitor benches over 30 mismatch draws |
-| `make test` | The test command of CI: build from source, pytest, `signoff run` on each configuration, then the open items |
+| `make mc SEED=7` | The comparator-offset and unit-capacitor benches over 30 mismatch draws at each corner |
+| `make layout` | Draws the array into build/layout and runs its DRC and LVS through signoff |
+| `make pex` | Extracts the array and runs convert at typical on it |
+| `make png` | Draws the array and remakes doc/cdac_array.png |
+| `make crossings` | Each block's shortest bench and convert at the crossing corners of sweep/crossings.toml, recorded in build/crossings whether they pass or fail |
+| `make mc-convert` | convert at typical with three mismatch draws, recorded in build/mc_convert |
+| `make test` | The test command of CI: build from source, pytest, `signoff run` on each configuration side by side, then the open items |
 
-The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. `.ci/run` installs the Python packages and runs `make test`.
+The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, Magic and Netgen for the array, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. `make png` needs KLayout's Python module ($PYTHON_EXE). `.ci/run` installs the Python and Debian packages and runs `make test`.
+
+`python3 -m cercapsar.energy_parts` and `python3 -m cercapsar.array_energy` split the Vref energy per conversion into its parts (design notes, entries 18 and 21).
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners, with 30 mismatch draws where matching matters, holds each figure to its limit and plants the fault in tests/faults/. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open items remain it ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters, holds each figure to its limit and plants the circuit fault of tests/faults/. `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
-Everything not met or not built yet stands in signoff/pending, which CI prints. The rows of the model (DNL, INL, SNDR and the agreement with the transistors) and of the controller's bench and flow have no bench yet. The array is not drawn, so the rows held on the extracted array (levels_error, vref_energy) are met on the schematic only. The datasheet and three of the four planted faults (array, layout and controller) are still to come. One whole-circuit run on one core takes longer than the plan's 5 minutes on this machine (section 2). The design review is kept in doc/design_review.rst, and the design failures met so far in doc/design_notes.rst.
+Everything not met or not built yet stands in signoff/pending, which CI prints. The rows of the model (DNL, INL, SNDR and the agreement with the transistors) and of the controller's bench and flow have no bench yet. The datasheet and two of the four planted faults (the circuit slip that moves a model figure, and the controller slip) are still to come. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
