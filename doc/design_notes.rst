@@ -3,8 +3,7 @@ Design notes
 ============
 
 Each design failure met while building the converter is kept here with its
-cause and its fix. The figures name the bench and corner that gave them, from
-the schematic.
+cause and its fix. The figures name the bench, corner and run that gave them.
 
 1. Array steps compressed by the preamp's input pair
 =====================================================
@@ -606,3 +605,16 @@ Draw 1 shifts six codes by +1 and leaves two exact, so its common shift is
 off. No code differs from ideal by more than its draw's common shift plus or
 minus 1 LSB, so the draws give no finding. An earlier run on the array before
 its routes were spaced (commit fd37442) gave the same picture.
+
+23. Small groups off the centre
+===============================
+
+Groups 4 to 7 fill whole columns or the middle of the two middle columns, so
+their centroids lie on the centre of each side. Groups 0 to 3 sit at the ends
+of the two middle columns to keep their routes short, so their centroids lie
+off the centre in y by 27 um (group 0), 23 um (group 1), 18 um (group 2) and
+22 um (group 3). Only the mirror in x is common to every group. A linear
+gradient of the unit capacitance of 1 % per 100 um, taken as an example,
+would move the groups by 0.003, 0.005, 0.007 and 0.017 Cu, which is 12 to
+18 % of their bounds in array_weights (0.015, 0.03, 0.06 and 0.12 Cu). No
+gradient is simulated, since the mismatch runs draw each unit on its own.
