@@ -63,7 +63,7 @@ The layout of the array is shown in the following picture, made by `make png` fr
 
 ![cdac_array layout](doc/cdac_array.png)
 
-One whole-circuit run of nine conversions on one core takes 3 min 40 s with the extracted array and 3 min 34 s with the bare schematic array (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, and the same with `--schematic`, out folders build/runs/time2_extracted and build/runs/time2_schematic, 2026-12-25, the two side by side with nothing else running). The plan's budget is 5 minutes, with 4.5 minutes as the aim. The CI run named above took 5 min 47 s on 8 cores, package installation included.
+One whole-circuit run of nine conversions on one core takes 3 min 40 s with the extracted array and 3 min 34 s with the bare schematic array (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, and the same with `--schematic`, out folders build/runs/time2_extracted and build/runs/time2_schematic, 2026-12-25, the two side by side with nothing else running). The plan's budget is 5 minutes, with 4.5 minutes as the aim. The CI run named above took 5 min 47 s on 8 cores, package installation included, and a later one on a clean clone of commit 7b2992b gave the same figures in 5 min 20 s.
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
