@@ -17,7 +17,7 @@ CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
 .PHONY: all rtl netlists draw layout pex png typ corners mc mc-convert crossings \
-        test pytest signoff clean
+        datasheet test pytest signoff clean
 
 all: rtl netlists draw
 
@@ -80,6 +80,20 @@ crossings: all
 mc-convert: all
 	-signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 3 \
 		--out build/mc_convert -j $(JOBS)
+
+# Datasheet tables and curves, remade from fresh runs in build/datasheet
+DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases \
+                     preamp_ac preamp_recovery comparator_noise comparator_offset
+
+datasheet: all
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--samples 0 --out build/datasheet/cercapsar -j $(JOBS)
+	signoff sim $(CONFIG) comparator_offset unit_cap --corner tt_1v80_27c \
+		--out build/datasheet/mismatch -j $(JOBS)
+	signoff sim signoff/cdac_array.toml array_weights --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--out build/datasheet/cdac_array -j $(JOBS)
+	signoff sim sweep/datasheet.toml waveform --corner tt_1v80_27c --out build/datasheet/waveform -j 1
+	$(PYTHON) doc/datasheet_gen.py build/datasheet
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_gen.py    datasheet tables and curves from recorded runs
+# ==============================================================================
+
+import argparse
+import csv
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cercapsar import measure  # noqa: E402
+
+CORNERS = ("tt_1v80_27c", "ss_1v62_m20c", "ff_1v98_85c")
+
+# row, parameter, unit, netlist, limit, format
+ROWS = (
+    ("levels_error",       "Eight levels, worst code error",                "LSB", "extracted array", "2 max",        "{:.0f}"),
+    ("ripple_spread",      "Mid-scale spread, 50 mVpp 1.1 MHz ripple",      "LSB", "extracted array", "2 max",        "{:.0f}"),
+    ("vref_energy",        "Vref energy per conversion",                    "pJ",  "extracted array", "3 max",        "{:.3f}"),
+    ("supply_current",     "Supply, Vref and Vcm current",                  "uA",  "extracted array", "250 max",      "{:.1f}"),
+    ("vref_sample_charge", "Vref charge as sampling starts",                "fC",  "extracted array", "10 max",       "{:.2f}"),
+    ("dac_weight",         "Worst group step error",                        "%",   "extracted array", "-2 to 2",      "{:+.2f}"),
+    ("dac_lsb_down",       "LSB-down step",                                 "LSB", "extracted array", "0.8 to 1.2",   "{:.3f}"),
+    ("dac_settling",       "DAC settling at the latch edge",                "LSB", "extracted array", "0.25 max",     "{:.4f}"),
+    ("sample_settling",    "Sampling error, inputs 0 to 1.2 V",             "LSB", "extracted array", "0.1 max",      "{:.4f}"),
+    ("array_weights",      "Array group weight error, share of its bound",  "",    "array alone",     "1 max",        "{:.2f}"),
+    ("phase_gap",          "Shortest sample-phase gap",                     "ns",  "schematic",       "1 min",        "{:.2f}"),
+    ("switch_tracking",    "Input-switch tracking error at 312.5 kHz",      "LSB", "schematic",       "0.25 max",     "{:.3f}"),
+    ("comparator_noise",   "Comparator noise, estimated from .noise",       "mV",  "schematic",       "0.6 max",      "{:.3f}"),
+    ("preamp_gain",        "Preamp gain",                                   "dB",  "schematic",       "18.06 min",    "{:.1f}"),
+    ("preamp_bandwidth",   "Preamp bandwidth",                              "MHz", "schematic",       "30 min",       "{:.1f}"),
+    ("preamp_tail",        "Preamp tail margin",                            "V",   "schematic",       "0 min",        "{:.2f}"),
+    ("preamp_current",     "Preamp current",                                "uA",  "schematic",       "60 max",       "{:.1f}"),
+    ("preamp_recovery",    "Preamp overload recovery",                      "LSB", "schematic",       "0.25 max",     "{:.4f}"),
+    ("latch_delay",        "Latch delay for 0.5 LSB",                       "ns",  "schematic",       "10 max",       "{:.2f}"),
+    ("unit_mismatch",      "Unit capacitor mismatch, sigma of 30 draws",    "%",   "kit model",       "0.3 max",      "{:.3f}"),
+)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def read_values(*paths):
+    """Figures of signoff's spec/values.csv files, by row and corner."""
+    values = {}
+    for path in paths:
+        if not Path(path).is_file():
+            raise SystemExit(f"datasheet_gen: no record {path}")
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0].rstrip(",")
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def cell(values, row, corner, text):
+    found = values.get(row, {}).get(corner)
+    if not found:
+        return ""
+    return text.format(found[0])
+
+
+def rst_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for number, row in enumerate([header] + rows):
+        for index, entry in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + (entry or " "))
+    return "\n".join(lines) + "\n"
+
+
+def characteristics(values):
+    rows = []
+    for row, parameter, unit, netlist, limit, text in ROWS:
+        name = f"{parameter} ({unit})" if unit else parameter
+        rows.append([name, netlist, limit] + [cell(values, row, corner, text) for corner in CORNERS])
+    offset = values.get("comparator_offset", {}).get("tt_1v80_27c")
+    if offset and len(offset) == 2:
+        mean, sigma = (offset[0] + offset[1]) / 2, (offset[1] - offset[0]) / 6
+        rows.append(["Comparator offset, untrimmed, 30 draws (mV)", "schematic", "reported",
+                     f"mean {mean:.2f}, sigma {sigma:.2f}", "", ""])
+    return rst_table(["Parameter", "Netlist", "Limit"] + list(CORNERS), rows, (34, 14, 11, 11, 11, 11))
+
+
+# ------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------
+
+def energy_plot(values, target):
+    energies = [values["vref_energy"][corner][0] for corner in CORNERS]
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.bar(CORNERS, energies, color="tab:blue")
+    axis.axhline(3.0, color="tab:red", label="limit 3 pJ")
+    axis.axhline(1.5, color="tab:orange", linestyle="--", label="stretch 1.5 pJ")
+    for index, energy in enumerate(energies):
+        axis.text(index, energy + 0.05, f"{energy:.3f}", ha="center")
+    axis.set_ylabel("Vref energy per conversion (pJ)")
+    axis.set_ylim(0, 3.3)
+    axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def waveform_plot(path, target, fclk=10e6, vdd=1.8):
+    table = measure.read_table(path)
+    time = table["time"]
+    start, stop = 16 / fclk, 32 / fclk
+    window = (time >= start) & (time <= stop)
+    microseconds = (time[window] - start) * 1e6
+    residue = (measure.column(table, "v(xadc.top_p)") - measure.column(table, "v(xadc.top_n)"))[window]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    upper.plot(microseconds, residue * 1e3, color="tab:blue")
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("top_p - top_n (mV)")
+    upper.set_title("Level 571 at tt_1v80_27c, extracted array")
+    for offset, name in enumerate(("clk", "sample", "comp")):
+        trace = measure.column(table, f"v({name})")[window] / vdd
+        lower.plot(microseconds, trace * 0.8 + 2 * (2 - offset), label=name)
+    lower.set_yticks([4.4, 2.4, 0.4])
+    lower.set_yticklabels(["clk", "sample", "comp"])
+    lower.set_xlabel("time from the start of the conversion (us)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="datasheet tables and curves from recorded runs")
+    parser.add_argument("runs", help="folder that make datasheet filled")
+    args = parser.parse_args(argv[1:])
+    runs = Path(args.runs)
+
+    values = read_values(runs / "cercapsar/spec/values.csv", runs / "mismatch/spec/values.csv",
+                         runs / "cdac_array/spec/values.csv")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip() or "unknown"
+    today = datetime.date.today().isoformat()
+
+    doc = ROOT / "doc"
+    header = (".. Generated by doc/datasheet_gen.py from the runs of make datasheet; do not edit.\n\n"
+              f"The figures were made by ``make datasheet`` on commit {commit} ({today}).\n\n")
+    (doc / "datasheet_characteristics.rst").write_text(header + characteristics(values))
+    energy_plot(values, doc / "datasheet_energy.png")
+    waveform_plot(runs / "waveform/spec/waveform/tt_1v80_27c/waveform.dat", doc / "datasheet_waveform.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
