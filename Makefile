@@ -17,7 +17,7 @@ CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
 .PHONY: all rtl netlists draw layout pex png typ corners mc mc-convert crossings \
-        test pytest signoff clean
+        model sweep-linearity test pytest signoff clean
 
 all: rtl netlists draw
 
@@ -80,6 +80,17 @@ crossings: all
 mc-convert: all
 	-signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 3 \
 		--out build/mc_convert -j $(JOBS)
+
+# The model bench at typical: its block runs, then DNL, INL and SNDR over
+# 200 mismatch draws.
+model: all
+	signoff sim $(CONFIG) model --corner tt_1v80_27c --out build/model
+
+# Kept whether the corners pass or fail, with plots of the worst draws.
+sweep-linearity: all
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--out build/sweep_linearity -j $(JOBS)
+	$(PYTHON) -m model.plots build/sweep_linearity
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

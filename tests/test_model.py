@@ -210,3 +210,25 @@ def test_compose_drops_the_decks_corner_values(tmp_path):
     text = blocks.compose(deck, header, tmp_path / "cells.spice", record=["print v(a)"])
     assert ".param vx=0" in text and "vdd=1.8" not in text
     assert text.index("print v(a)") < text.index(".endc")
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def test_agreement_of_known_codes():
+    from model import agreement
+    levels = (24, 150, 301, 452, 571, 722, 873, 999)
+    model = np.array(levels) + [0, 0, 1, 0, 0, 0, 0, 1]
+    transistors = np.array(levels) + [0, 0, 0, 0, -1, 0, 0, 1]
+    figures = agreement.compare(levels, model, transistors)
+    assert figures["model_mean_error_lsb"] == pytest.approx(0.25)
+    assert figures["transistor_mean_error_lsb"] == pytest.approx(0.0)
+    assert figures["gap_lsb"] == pytest.approx(0.25)
+    assert figures["worst_gap_lsb"] == pytest.approx(1.0)
+
+
+def test_ideal_parameters_convert_the_levels_exactly():
+    from model import agreement
+    levels = (24, 150, 301, 452, 571, 722, 873, 999)
+    assert list(agreement.model_codes(parameters(), levels)) == list(levels)
