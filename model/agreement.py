@@ -22,6 +22,31 @@ def model_codes(parameters, levels=measure.LEVEL_CODES):
     return sar.convert(array, vinp[None], vinn[None])[0]
 
 
+def local_includes(deck, folder):
+    """Copies of the deck's $ROOT includes with $ROOT filled in.
+
+    ngspice lowercases an included file's text before it expands $ROOT, so
+    converter.inc would look for the controller under $root. The controller
+    is copied beside the deck, because a .model line is lowercased too.
+    """
+    controller = blocks.ROOT / "build/rtl/sar_ctrl.vvp"
+    if not controller.exists():
+        raise ModelError(f"{controller} is missing: run make rtl")
+    (Path(folder) / controller.name).write_bytes(controller.read_bytes())
+    deck = deck.replace(f"$ROOT/build/rtl/{controller.name}", f"./{controller.name}")
+    lines = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            source = blocks.ROOT / fields[1][len("$ROOT/"):]
+            copy = Path(folder) / source.name
+            text = source.read_text().replace(f"$ROOT/build/rtl/{controller.name}", f"./{controller.name}")
+            copy.write_text(text.replace("$ROOT", str(blocks.ROOT)))
+            line = f".include {copy}"
+        lines.append(line.replace("$ROOT", str(blocks.ROOT)))
+    return "\n".join(lines) + "\n"
+
+
 def compare(levels, model, transistors):
     levels = np.asarray(levels, dtype=float)
     model_error = np.asarray(model, dtype=float) - levels
@@ -49,7 +74,7 @@ def main():
 
         # whole circuit first, the blocks beside it
         deck = blocks.compose(blocks.ROOT / "bench/convert.sp", header, netlist)
-        deck = deck.replace("$ROOT", str(blocks.ROOT))
+        deck = local_includes(deck, folder)
         transistor_run = blocks.start(deck, folder, "convert")
         try:
             results = {}
