@@ -37,20 +37,20 @@ def own_top(plate):
 
 @dataclass(frozen=True)
 class Parameters:
-    unit_f:             float
-    mismatch:           float
-    comparator_noise_v: float
+    unit_f:              float
+    mismatch:            float
+    comparator_noise_v:  float
     comparator_offset_v: float
-    temperature_c:      float
-    vref:               float = 1.2
-    vcm:                float = 0.6
-    units:              dict = field(default_factory=lambda: dict(IDEAL_UNITS))
-    wiring:             dict = field(default_factory=dict)
-    ron_level_v:        tuple = ()
-    ron_ohm:            tuple = ()
-    side_f:             float = 0.0
-    source_ohm:         float = 0.0
-    kt_c:               bool = True
+    temperature_c:       float
+    vref:                float = 1.2
+    vcm:                 float = 0.6
+    units:               dict = field(default_factory=lambda: dict(IDEAL_UNITS))
+    wiring:              dict = field(default_factory=dict)
+    ron_level_v:         tuple = ()
+    ron_ohm:             tuple = ()
+    side_f:              float = 0.0
+    source_ohm:          float = 0.0
+    kt_c:                bool = True
 
     def __post_init__(self):
         for name in ("unit_f", "mismatch", "comparator_noise_v", "comparator_offset_v",
