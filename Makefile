@@ -16,7 +16,7 @@ CROSSINGS        := ff_1v62_85c ss_1v62_m20c_rclow ff_1v98_85c_rchigh
 CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
-.PHONY: all rtl netlists draw layout pex png typ corners mc mc-convert crossings \
+.PHONY: all rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
         test pytest signoff clean
 
 all: rtl netlists draw
@@ -54,6 +54,13 @@ pex: all
 
 png: draw
 	$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/cdac_array.gds doc/cdac_array.png
+
+# ------------------------------------------------------------------------------
+# Controller through OpenROAD
+# ------------------------------------------------------------------------------
+
+flow:
+	flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Benches
