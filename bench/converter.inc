@@ -24,12 +24,14 @@ rin_n col_n vinn {rin}
 * ------------------------------------------------------------------------------
 * Controller through its bridges
 * ------------------------------------------------------------------------------
-* The delays of the bridges stand for the input and output stages of the
-* controller's cells: 0.2 ns in, 0.3 ns edges out.
+* The input bridge, the model's delay and half of a full-swing output ramp add
+* up to the controller's clock to output: 0.2 + 1.98 + 0.59 / 2 = 2.48 ns.
+* The ramp is the 20-80 % edge of 0.35 ns stretched to the full swing.
 
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"] delay=0.2n
+* slow corner of the routed controller: ctrl_figures.rpt of make flow
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"] delay=1.98n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.59n t_fall=0.59n
 
 abridge_in [clk rst_s comp] [clk_d rst_d comp_d] to_logic
 actrl [clk_d rst_d comp_d]
