@@ -111,6 +111,8 @@ datasheet: all
 	signoff sim signoff/cdac_array.toml array_weights --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--out build/datasheet/cdac_array -j $(JOBS)
 	signoff sim sweep/datasheet.toml waveform --corner tt_1v80_27c --out build/datasheet/waveform -j 1
+	signoff sim $(CONFIG) model agreement --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--out build/datasheet/model -j $(JOBS)
 	$(PYTHON) doc/datasheet_gen.py build/datasheet
 
 # ------------------------------------------------------------------------------

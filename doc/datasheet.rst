@@ -123,8 +123,14 @@ those of the specification and of the project's own rows.
 .. include:: datasheet_characteristics.rst
 
 The stretch energy of 1.5 pJ is met at tt and ff and missed at ss. The
-linearity and SNDR rows come from the behavioural model, which is not built
-yet, so they are not listed.
+linearity and SNDR rows come from the behavioural model, whose parameters
+are simulated at the same corner: the extracted array's unit and wiring
+capacitances, the unit's mismatch from the kit's draws, the comparator's
+noise and offset, and the input switches' on-resistance against input level.
+SNDR is taken with a coherent sine of 311.13 kHz (2039 cycles in 4096
+samples) and 1.19 V peak differential, the worst of the same 200 draws. The
+agreement rows compare the eight levels on the model and on the whole
+circuit with the extracted array.
 
 6. Timing
 =========
@@ -172,6 +178,16 @@ top_p - top_n starts at -Vd when sampling ends and moves toward zero with
 every decision.
 
 .. image:: datasheet_waveform.png
+
+DNL and INL of the worst of 200 mismatch draws at typical are shown in the
+following figure, from the model bench of ``make datasheet``.
+
+.. image:: datasheet_linearity.png
+
+The output spectrum of the same draw for the sine of section 5 is shown in
+the following figure.
+
+.. image:: datasheet_spectrum.png
 
 The drawn array is shown in the following figure (``make png``). It measures
 216.7 x 77.6 um, holds 612 units with the dummy ring, and passes DRC in the

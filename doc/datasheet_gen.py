@@ -6,8 +6,10 @@
 import argparse
 import csv
 import datetime
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -18,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cercapsar import measure  # noqa: E402
+from model import plots  # noqa: E402
 
 CORNERS = ("tt_1v80_27c", "ss_1v62_m20c", "ff_1v98_85c")
 
@@ -43,6 +46,11 @@ ROWS = (
     ("preamp_recovery",    "Preamp overload recovery",                      "LSB", "schematic",       "0.25 max",     "{:.4f}"),
     ("latch_delay",        "Latch delay for 0.5 LSB",                       "ns",  "schematic",       "10 max",       "{:.2f}"),
     ("unit_mismatch",      "Unit capacitor mismatch, sigma of 30 draws",    "%",   "kit model",       "0.3 max",      "{:.3f}"),
+    ("dnl",                "Worst |DNL| over 200 mismatch draws",           "LSB", "model",           "0.7 max",      "{:.3f}"),
+    ("inl",                "Worst |INL| over 200 mismatch draws",           "LSB", "model",           "1 max",        "{:.3f}"),
+    ("sndr",               "Worst SNDR, 311.13 kHz, 1.19 V peak",           "dB",  "model",           "56 min",       "{:.2f}"),
+    ("model_agreement",    "Mean code error, model against transistors",    "LSB", "model, extracted array", "1 max", "{:.2f}"),
+    ("model_worst_gap",    "Worst code difference, model and transistors",  "LSB", "model, extracted array", "1 max", "{:.0f}"),
 )
 
 
@@ -136,6 +144,16 @@ def waveform_plot(path, target, fclk=10e6, vdd=1.8):
     plt.close(figure)
 
 
+def model_curves(record, doc):
+    """DNL, INL and spectrum of the worst draw at typical, as make sweep-linearity plots them."""
+    if not record.is_file():
+        raise SystemExit(f"datasheet_gen: no model record {record}")
+    with tempfile.TemporaryDirectory() as folder:
+        names = plots.plot_corner(record, "tt_1v80_27c", Path(folder))
+        for name, target in zip(names[:2], ("datasheet_linearity.png", "datasheet_spectrum.png")):
+            shutil.copyfile(Path(folder, name), doc / target)
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -147,7 +165,7 @@ def main(argv):
     runs = Path(args.runs)
 
     values = read_values(runs / "cercapsar/spec/values.csv", runs / "mismatch/spec/values.csv",
-                         runs / "cdac_array/spec/values.csv")
+                         runs / "cdac_array/spec/values.csv", runs / "model/spec/values.csv")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=ROOT).stdout.strip() or "unknown"
     today = datetime.date.today().isoformat()
@@ -158,6 +176,7 @@ def main(argv):
     (doc / "datasheet_characteristics.rst").write_text(header + characteristics(values))
     energy_plot(values, doc / "datasheet_energy.png")
     waveform_plot(runs / "waveform/spec/waveform/tt_1v80_27c/waveform.dat", doc / "datasheet_waveform.png")
+    model_curves(runs / "model/spec/model/tt_1v80_27c/model.npz", doc)
     return 0
 
 
