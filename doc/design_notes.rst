@@ -618,3 +618,63 @@ gradient of the unit capacitance of 1 % per 100 um, taken as an example,
 would move the groups by 0.003, 0.005, 0.007 and 0.017 Cu, which is 12 to
 18 % of their bounds in array_weights (0.015, 0.03, 0.06 and 0.12 Cu). No
 gradient is simulated, since the mismatch runs draw each unit on its own.
+
+24. Dead LSB-down unit in the model
+===================================
+
+The model's known-answer test of a dead LSB-down unit was first written for
+about 488 lost codes, the figure of the design review (DR1). The model loses
+256. With the P-side unit open, a D9 that finds the P side higher moves
+nothing, so D10 repeats its decision and every code that ends in binary 01 is
+missing, which is a quarter of the range. With both units open, 514 codes are
+missing. No reading of the switching sequence gave 488, so the test holds
+256 for one dead unit, with this derivation, and the review's figure is taken
+as an estimate.
+
+25. Model tests against the sequence
+====================================
+
+Two first tests of the model were wrong, not the model. An offset test
+expected the transfer curve to move by +offset, but it moves by -offset,
+because the comparator's threshold is on top_p - top_n, which starts at -Vd.
+A tracking test used an on-resistance linear in input level, which cancels
+between the two sides of a differential input, so it saw no distortion. The
+test now uses a peaked resistance curve and checks the lag of each side.
+
+26. Controller missing from the agreement's transistor run
+==========================================================
+
+In the first agreement run the controller never loaded. ngspice lowercases an
+included file's lines before it expands $ROOT, so converter.inc looked for
+$root/build/rtl/sar_ctrl.vvp. The agreement bench now writes copies of the
+included files with the path filled in and copies the controller beside its
+deck.
+
+27. Icarus and unknown values in automatic functions
+====================================================
+
+The controller's bench first reported every legal driver pair, 00 included,
+as illegal. In Icarus 13 ``$isunknown({a, b})`` over the arguments of an
+automatic function returns 1 even when both are known. The pair is copied
+into a local two-bit vector before the test.
+
+28. Clock waveform lost after global routing
+============================================
+
+The flow's global-routing step writes the clock again with its period alone,
+so from that step on the clock had the waveform {0 50} in place of
+{50 100}, and the falling-edge registers were timed against the wrong edge.
+A hook after global routing and one before the final report read the
+constraints again, and the final figures are taken in the flow's own session
+with both corners and the extracted parasitics. The flow itself is
+unchanged.
+
+29. Flow under a parallel make
+==============================
+
+The flow bench passed when run alone, but in the first CI run with it the
+stock flow stopped at once with "No rule to make target 2_1_floorplan.sdc".
+CI starts the two configurations from one make with -j 2, and the flow's
+make inherited that make's -j and jobserver, under which its stages are not
+safe. flow/run.sh now starts the flow with MAKEFLAGS, MFLAGS and MAKELEVEL
+removed from its environment.

@@ -7,8 +7,7 @@ arithmetic, with no circuit simulated. A second reading of the plan and the
 specification added R1 and R2, and a reading of the plan for the layout, the
 model and the logic added LR1 to LR5. Each fault is listed in the following table
 with its failing case, its severity, the fix and the test or run that covers
-it. A cover written in the future tense belongs to a part that is not built
-yet, and that part stands in signoff/pending.
+it.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +26,8 @@ yet, and that part stands in signoff/pending.
      - The array's every step is measured on transistors.
      - Bench dac_steps at every corner, with rows on each group's weight
        (within 2 %) and on both LSB-down steps (0.8 to 1.2 LSB toward zero).
-       The planted fault nl_exchanged must fail it.
+       The planted fault nl_exchanged must fail it. A model test holds the
+       missing codes of a dead LSB-down unit (256, design notes entry 24).
    * - DR2
      - With "up and dn together as Vcm", a controller written to its port
        names drives 00, every leg turns off and the plates float. An nl
@@ -36,8 +36,9 @@ yet, and that part stands in signoff/pending.
      - One driver code: 00 Vcm, 10 Vref, 01 ground, 11 read as Vcm. The
        LSB-down units take up = 0 and dn = lsb_down_p or lsb_down_n on both
        sides. Buffers do not invert.
-     - dac_steps, and the planted fault nl_exchanged. The controller's own
-       bench will check up, down and lsb_down in each state.
+     - dac_steps, and the planted fault nl_exchanged. Bench controller
+       checks up, down and lsb_down in every state against the driver code
+       (row controller_bench).
    * - DR3
      - Read as "the eight decisions after D1 move the groups", the sequence
        gives codes 12 to 1011 for the eight levels, and a reference model
@@ -45,9 +46,10 @@ yet, and that part stands in signoff/pending.
      - moderate
      - D1 to D8 move groups 7 to 0, D9 selects the LSB-down unit, D10 ends
        the conversion.
-     - Row function_typ on the whole circuit. The controller's bench will
-       hold the known answers (code 571, group k at the end of period
-       14 - k, lsb_down_n at the start of period 16 for 571).
+     - Row function_typ on the whole circuit. Bench controller holds the
+       known answers (code 571, group k at the end of period 14 - k,
+       lsb_down_n at the start of period 16 for 571), and the planted fault
+       group_off_by_one must fail it.
    * - DR4
      - A 9.5 fF unit and weight-scaled legs put 0.47 pJ or more of junction
        charge on Vref, so the stretch energy is missed at tt and ss.
@@ -66,8 +68,8 @@ yet, and that part stands in signoff/pending.
      - 0.25 LSB layout term (0.14 Cu beyond a group's share). Bottom trunks
        run parallel to the top straps or cross every unit equally.
      - Row array_weights in signoff/cdac_array.toml and levels_error with
-       the extracted array, at every corner. The model test with a known
-       answer will come with the model.
+       the extracted array, at every corner. A model test holds the known
+       answer (1 Cu more on group 7 moves level 571 by 2 codes).
    * - DR6
      - A standard-Vt gate passes almost nothing from 0.7 to 1.05 V at ss,
        1.62 V, -20 C, so three levels are sampled 20 to 50 LSB wrong while
@@ -104,7 +106,7 @@ yet, and that part stands in signoff/pending.
      - moderate
      - None in the design, because the supply range is fixed. Every device
        stays within vdd.
-     - The datasheet's absolute-maximum table will state it.
+     - The datasheet's absolute-maximum table states it.
    * - R1
      - A group 5 LSB short of its step passes dac_steps, and the eight
        levels leave wide residuals, so a code near quarter scale (259) can
@@ -123,10 +125,11 @@ yet, and that part stands in signoff/pending.
        sees only mismatch, noise and offset.
      - moderate
      - The switch's on-resistance is measured against input level, and the
-       signal-dependent tracking error is held by a row. The model will
-       take the measured resistance into its near-Nyquist SNDR.
-     - Bench switch_ron at every corner, with its own row. The model part
-       is not built yet.
+       signal-dependent tracking error is held by a row. The model takes
+       the measured resistance curve into its near-Nyquist SNDR.
+     - Bench switch_ron at every corner, with its own row, and the model
+       bench. The planted fault input_switch_phase (the input switches'
+       PMOS on the wrong phase) must take the model's SNDR below its row.
    * - LR1
      - A bound of 0.14 Cu on every group lets one metal 3 route that crosses
        about seven top straps (0.076 Cu) onto group 0, which then fails
@@ -150,8 +153,9 @@ yet, and that part stands in signoff/pending.
        array row, not LVS, guards groups 6 and 7. The circuit fault that
        must move a model figure goes into a cell that stays schematic.
      - Fault layout_unit_regrouped (a group 2 unit routed to group 1),
-       caught by LVS, and row array_weights. The model's fault will come
-       with the model.
+       caught by LVS, and row array_weights. Fault input_switch_phase on
+       the input switch, which the model reads through its on-resistance,
+       caught by row sndr.
    * - LR3
      - The eight levels are pairs c and 1023 - c, so weight errors cancel in
        the mean code error, and a model that ignores the array's parasitics
@@ -159,7 +163,7 @@ yet, and that part stands in signoff/pending.
      - serious
      - An own row on the worst per-level code difference of model and
        transistors, 1 LSB or less.
-     - Will be the agreement bench's own row.
+     - Row model_worst_gap of the agreement bench at every corner.
    * - LR4
      - Six whole-circuit runs of 6.5 to 7 minutes, three more for the
        agreement, and the array's extraction, LVS and fault put CI at 24 to
@@ -178,4 +182,5 @@ yet, and that part stands in signoff/pending.
      - Clock of 100 ns with waveform {50 100}, comp arriving 10 ns after the
        rising edge and every output required within 5 ns of the falling
        edge. The bridges take the flow's slow-corner delay.
-     - Will be the flow bench's rows flow_setup and flow_hold.
+     - Rows flow_setup and flow_hold of the flow bench, and convert with
+       the bridges at the flow's slow-corner delay (2.48 ns).

@@ -12,8 +12,11 @@ work=$(realpath -m "${1:-$root/build/flow}")
 rm -rf "$work"
 mkdir -p "$work"
 
+# The stock flow's stages are not safe under a parallel make, so the -j and
+# jobserver of a calling make (make test) are kept from it.
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
     tail -20 "$work/flow.log"
     echo "flow failed, see $work/flow.log" >&2

@@ -31,15 +31,15 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 
 ## 2 Results
 
-The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit 87d54aa (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml), from the spec/values.csv of each configuration. Later commits change only documents and records. The whole-circuit benches (convert, ripple, dac_steps and sample_settling) simulate the extracted array with every other block as its schematic, and the array row is held on the extracted array alone. The other figures come from block benches on the schematic.
+The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit f3efcff (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml), from the spec/values.csv of each configuration, except the controller's flow, whose figures come from `signoff sim signoff/cercapsar.toml flow` on the same tree (that run of CI could not start the flow, see design notes entry 29). Later commits change the flow's start, documents and records. The whole-circuit benches (convert, ripple, dac_steps and sample_settling) simulate the extracted array with every other block as its schematic, and the array row is held on the extracted array alone. The other figures come from block benches on the schematic.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
 | Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array |
 | Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.446 | 1.674 | 1.267 | extracted array |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.446 | 1.674 | 1.266 | extracted array |
 | Supply, Vref and Vcm current (uA) | 250 at tt | 27.2 | | | extracted array |
-| Vref charge delivered as sampling starts (fC) | 10 | 0.87 | 0.85 | 0.62 | extracted array |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.78 | 0.75 | 0.64 | extracted array |
 | Worst group weight error, dac_steps (%) | 2 | -0.67 | -0.47 | +0.98 | extracted array |
 | LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.993 | 0.995 | 1.000 | extracted array |
 | DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0011 | 0.0010 | extracted array |
@@ -56,6 +56,14 @@ The figures in the following table were made by the CI run of 2026-12-25 on a cl
 | Preamp current (uA) | 60 | 23.3 | 15.8 | 32.6 | schematic |
 | Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.002 | 0.004 | 0.003 | schematic |
 | Latch delay for 0.5 LSB (ns) | 10 | 0.56 | 1.05 | 0.39 | schematic |
+| Worst \|DNL\| over 200 mismatch draws (LSB) | 0.7 | 0.175 | 0.159 | 0.201 | model |
+| Worst \|INL\| over 200 mismatch draws (LSB) | 1 | 0.333 | 0.294 | 0.382 | model |
+| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.64 | 60.77 | 60.36 | model |
+| Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
+| Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
+| Controller bench failures, of 866,665 checks | 0 | 0 | | | RTL, Icarus |
+| Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
+| Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.52, 0.12 | | | OpenROAD, slow and fast |
 
 The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18 and 21). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
@@ -81,6 +89,11 @@ The following commands are the usual ones.
 | `make png` | Draws the array and remakes doc/cdac_array.png |
 | `make crossings` | Each block's shortest bench and convert at the crossing corners of sweep/crossings.toml, recorded in build/crossings whether they pass or fail |
 | `make mc-convert` | convert at typical with three mismatch draws, recorded in build/mc_convert |
+| `make model` | The model bench at typical: DNL, INL and SNDR over 200 mismatch draws |
+| `make sweep-linearity` | The model at all three corners, recorded with plots in build/sweep_linearity whether it passes or fails |
+| `make controller` | The controller's self-checking bench and reset test in Icarus |
+| `make flow` | The controller through the stock OpenROAD flow (sky130hd) at slow and fast corners, into build/flow |
+| `make datasheet` | Fresh runs into build/datasheet, then the datasheet's table and curves in doc/ by doc/datasheet_gen.py |
 | `make test` | The test command of CI: build from source, pytest, `signoff run` on each configuration side by side, then the open items |
 
 The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, Magic and Netgen for the array, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. `make png` needs KLayout's Python module ($PYTHON_EXE). `.ci/run` installs the Python and Debian packages and runs `make test`.
@@ -93,4 +106,4 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## 5 Open items
 
-Everything not met or not built yet stands in signoff/pending, which CI prints. The rows of the model (DNL, INL, SNDR and the agreement with the transistors) and of the controller's bench and flow have no bench yet. The datasheet and two of the four planted faults (the circuit slip that moves a model figure, and the controller slip) are still to come. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
+Everything not met or not built yet stands in signoff/pending, which CI prints. The datasheet (doc/datasheet.rst) is written, and its table and curves are generated by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
