@@ -137,7 +137,7 @@ $(SIGNOFF_RUNS): signoff-%:
 
 test: all pytest signoff
 	@echo "open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "none"
 
 clean:
 	rm -rf build

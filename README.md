@@ -102,7 +102,7 @@ The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, 
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters, holds each figure to its limit and plants the circuit fault of tests/faults/. `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
