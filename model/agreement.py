@@ -62,12 +62,7 @@ def compare(levels, model, transistors):
 def main():
     environment = os.environ
     try:
-        folder = environment.get("SIGNOFF_DIR")
-        header = environment.get("SIGNOFF_HEADER")
-        netlist = environment.get("SIGNOFF_NETLIST")
-        for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not value:
-                raise ModelError(f"{name} is not set")
+        folder, header, netlist = blocks.run_paths(environment)
         vdd = blocks.corner_value(environment, "vdd")
         vref = blocks.corner_value(environment, "vref")
         fclk = blocks.corner_value(environment, "fclk")

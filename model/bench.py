@@ -92,12 +92,7 @@ def record(folder, results):
 def main():
     environment = os.environ
     try:
-        folder = environment.get("SIGNOFF_DIR")
-        header = environment.get("SIGNOFF_HEADER")
-        netlist = environment.get("SIGNOFF_NETLIST")
-        for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not value:
-                raise ModelError(f"{name} is not set")
+        folder, header, netlist = blocks.run_paths(environment)
         fclk = blocks.corner_value(environment, "fclk")
         parameters = blocks.corner_parameters(folder, header, netlist, environment)
         results = run_model(parameters, fclk)

@@ -198,6 +198,17 @@ def read_ron(path):
 # Parameters at one corner
 # ------------------------------------------------------------------------------
 
+def run_paths(environment):
+    """The run folder, model header and netlist that signoff hands a bench."""
+    paths = []
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = environment.get(key)
+        if not value:
+            raise ModelError(f"{key} is not set")
+        paths.append(value)
+    return paths
+
+
 def corner_value(environment, name):
     key = f"SIGNOFF_{name.upper()}"
     text = environment.get(key)
