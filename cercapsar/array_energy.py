@@ -33,11 +33,24 @@ def capacitance(text):
 
 
 def read_array(path, unit):
-    """MIM units (each taken as unit farads) and wiring capacitors of a netlist."""
-    units, wiring = {}, {}
-    for line in Path(path).read_text().splitlines():
+    """MIM units (each taken as unit farads) and wiring capacitors of cdac_array.
+
+    In a netlist of several cells only the lines of cdac_array are read.
+    """
+    lines = Path(path).read_text().splitlines()
+    scoped = any([field.lower() for field in line.split()[:2]] == [".subckt", "cdac_array"] for line in lines)
+    units, wiring, inside = {}, {}, not scoped
+    for line in lines:
         fields = line.split()
-        if not fields or fields[0][0] in "*.+":
+        if not fields:
+            continue
+        if scoped and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "cdac_array"
+            continue
+        if scoped and fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or fields[0][0] in "*.+":
             continue
         if fields[0][0] in "xX" and "cap_mim_m3_1" in line:
             pair = (fields[1], fields[2])

@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+from cercapsar import array_energy
+from cercapsar.measure import MeasureError
 from model import sar
 from model.sar import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
-NUMBER = re.compile(r"^([-+0-9.eE]+)([fpna]?)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 DRAWN_UNITS = 256
 MISMATCH_SEED = 1
 
@@ -140,43 +140,24 @@ def simulate(deck_text, folder, name):
 # Array netlist
 # ------------------------------------------------------------------------------
 
-def capacitance(text):
-    match = NUMBER.match(text.lower())
-    if match is None:
-        raise ModelError(f"not a capacitance: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
 def read_array(path):
     """Unit counts by plate and wiring capacitors of the cdac_array netlist."""
-    units, wiring, inside = {}, {}, False
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
+    try:
+        pairs, wiring = array_energy.read_array(path, 1.0)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+
+    units = {}
+    for (top, plate), count in pairs.items():
+        if top == plate:
             continue
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "cdac_array"
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or fields[0][0] in "*+":
-            continue
-        if fields[0][0] in "xX" and "cap_mim_m3_1" in line:
-            top, plate = fields[1], fields[2]
-            if top == plate:
-                continue
-            if plate not in sar.PLATES or top != sar.own_top(plate):
-                raise ModelError(f"unit between {top} and {plate}, not a plate and its own top")
-            units[plate] = units.get(plate, 0) + 1
-        elif fields[0][0] in "cC":
-            if len(fields) < 4:
-                raise ModelError(f"capacitor line too short: {line!r}")
-            pair = (fields[1], fields[2])
-            unknown = [net for net in pair if net not in sar.INDEX]
-            if unknown:
-                raise ModelError(f"wiring capacitor to unknown nets {unknown}: {line!r}")
-            wiring[pair] = wiring.get(pair, 0.0) + capacitance(fields[3])
+        if plate not in sar.PLATES or top != sar.own_top(plate):
+            raise ModelError(f"unit between {top} and {plate}, not a plate and its own top")
+        units[plate] = units.get(plate, 0) + int(round(count))
+    for pair in wiring:
+        unknown = [net for net in pair if net not in sar.INDEX]
+        if unknown:
+            raise ModelError(f"wiring capacitor to unknown nets {unknown}: {pair}")
     missing = [plate for plate in sar.PLATES if not units.get(plate)]
     if missing:
         raise ModelError(f"{path}: no cdac_array unit on plates {missing}")

@@ -78,3 +78,12 @@ def test_netlist_without_units_fails(tmp_path):
     path.write_text(".subckt cdac_array top_p top_n vss\ncw1 top_p vss 1f\n.ends\n")
     with pytest.raises(MeasureError):
         array_energy.read_array(path, 9.25e-15)
+
+
+def test_other_cells_are_not_read(tmp_path):
+    text = ".subckt preamp inp inn\ncload inp inn 40f\n.ends preamp\n" + SCHEMATIC.read_text()
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    units, wiring = array_energy.read_array(path, 1.0)
+    assert wiring == {}
+    assert sum(units.values()) == 612
