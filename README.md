@@ -31,7 +31,7 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 
 ## 2 Results
 
-The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit 85388e5 (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml side by side), from the spec/values.csv of each configuration and the flow bench's log. Both configurations ended in SIGNOFF PASS. A later run on a clean clone of commit a6bd023, which shares one helper between the two model benches, gave the same verdicts in 10 min 22 s.
+The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit 85388e5 (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml side by side), from the spec/values.csv of each configuration and the flow bench's log. Both configurations ended in SIGNOFF PASS. Later runs on clean clones of commits a6bd023 and 9857358, which change only how the model benches check their run folder and read the array netlist, gave the same verdicts in 10 min 22 s and 11 min 25 s.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
