@@ -37,10 +37,11 @@ abridge_in [clk rst_s comp] [clk_d rst_d comp_d] to_logic
 actrl [clk_d rst_d comp_d]
 + [sample_d compare_d up0_d up1_d up2_d up3_d up4_d up5_d up6_d up7_d
 +  dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d dn7_d lsbp_d lsbn_d
-+  code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d valid_d] ctrl
-abridge_out [sample_d compare_d up0_d up1_d up2_d up3_d up4_d up5_d up6_d up7_d
++  code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d valid_d
++  autozero_d] ctrl
+abridge_out [sample_d autozero_d compare_d up0_d up1_d up2_d up3_d up4_d up5_d up6_d up7_d
 +  dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d dn7_d lsbp_d lsbn_d]
-+ [sample compare up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 lsbp lsbn] to_analog
++ [sample autozero compare up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 lsbp lsbn] to_analog
 
 * code and valid only to the bench's record
 abridge_code [code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d valid_d]
@@ -50,6 +51,6 @@ abridge_code [code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d co
 * Core
 * ------------------------------------------------------------------------------
 
-xadc vinp vinn vref vcm clk sample compare
+xadc vinp vinn vref vcm clk sample autozero compare
 + up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + lsbp lsbn comp vdd 0 sar_adc

@@ -28,13 +28,14 @@ rin_n col_n vinn {rin}
 * ------------------------------------------------------------------------------
 * Control sequence
 * ------------------------------------------------------------------------------
-* Sampling ends after six periods. One period later group 7 goes down on the
-* P side, then groups 6 to 0 alternate, then the P-side and the N-side
-* LSB-down units switch, one edge at each falling clock edge. The comparator
-* is idle: compare stays low.
+* Sampling ends after six periods, and autozero one period earlier. One
+* period later group 7 goes down on the P side, then groups 6 to 0 alternate,
+* then the P-side and the N-side LSB-down units switch, one edge at each
+* falling clock edge. The comparator is idle: compare stays low.
 
 .param tp={1/fclk} ts={6/fclk} te=1n
 vsample sample 0 pwl(0 {vdd} {ts} {vdd} {ts+te} 0)
+vautozero autozero 0 pwl(0 {vdd} {ts-tp} {vdd} {ts-tp+te} 0)
 vcompare compare 0 0
 vdn7 dn7 0 pwl(0 0 {ts+1*tp} 0 {ts+1*tp+te} {vdd})
 vup6 up6 0 pwl(0 0 {ts+2*tp} 0 {ts+2*tp+te} {vdd})
@@ -61,7 +62,7 @@ vdn0 dn0 0 0
 
 .include $ROOT/circuit/sar_adc.spice
 
-xadc vinp vinn vref vcm clk sample compare
+xadc vinp vinn vref vcm clk sample autozero compare
 + up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + lsbp lsbn comp vdd 0 sar_adc
 

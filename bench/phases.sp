@@ -20,9 +20,13 @@ rin_p col_p vinp {rin}
 rin_n col_n vinn {rin}
 
 * sample as the controller's bridge gives it: 0.3 ns edges through rclk
-.param tfall=100n trise=300n
+.param tfall=200n trise=400n
 vsample sample_s 0 pwl(0 {vdd} {tfall} {vdd} {tfall+0.3n} 0 {trise} 0 {trise+0.3n} {vdd})
 rsample sample_s sample {rclk}
+
+* autozero ends one period before sample and starts again with it
+vzero zero_s 0 pwl(0 {vdd} {tfall-1/fclk} {vdd} {tfall-1/fclk+0.3n} 0 {trise} 0 {trise+0.3n} {vdd})
+rzero zero_s autozero {rclk}
 
 * every group at Vcm, latch idle
 vclk clk 0 0
@@ -35,25 +39,27 @@ vctrl ctrl 0 0
 
 .include $ROOT/circuit/sar_adc.spice
 
-xadc vinp vinn vref vcm clk sample compare
+xadc vinp vinn vref vcm clk sample autozero compare
 + ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl ctrl
 + ctrl ctrl comp vdd 0 sar_adc
 
 vhalf half 0 {vdd/2}
-.save v(xadc.smp_top) v(xadc.smp) v(xadc.smp_b) v(xadc.smp_drv) v(half)
+.save v(xadc.smp_top) v(xadc.smp) v(xadc.smp_b) v(xadc.smp_drv) v(xadc.baz) v(half)
 
 * ------------------------------------------------------------------------------
 * Gaps
 * ------------------------------------------------------------------------------
 * An input switch is on while either of its gates is. At the end of sampling
-* the top switch must open before either gate turns its device off, and the
+* the comparator's autozero must end before the top switch opens, the top
+* switch must open before either gate turns its device off, and the
 * legs may turn on only once both have. At the start the legs must be off
 * before either gate turns its device on.
 
 .control
 set num_threads=1
-tran 1n 400n
+tran 1n 500n
 
+meas tran zero_off  when v(xadc.baz)=v(half)     fall=1
 meas tran top_off   when v(xadc.smp_top)=v(half) fall=1
 meas tran n_off     when v(xadc.smp)=v(half)     fall=1
 meas tran p_off     when v(xadc.smp_b)=v(half)   rise=1
@@ -76,7 +82,8 @@ let top_gap_ns = gaps[0]
 let legs_gap_ns = gaps[1]
 let start_gap_ns = gaps[2]
 let phase_gap_ns = vecmin(gaps)
-print top_gap_ns legs_gap_ns start_gap_ns phase_gap_ns
+let zero_gap_ns = (top_off - zero_off) * 1e9
+print zero_gap_ns top_gap_ns legs_gap_ns start_gap_ns phase_gap_ns
 .endc
 
 .end

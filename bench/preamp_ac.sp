@@ -34,27 +34,33 @@ rdcn   inn    vcm    1g
 * Preamp and its load
 * ------------------------------------------------------------------------------
 * The latch is held in reset; cwire is the estimated routing to its inputs.
-* vsp and vsn carry the input currents for the input capacitance.
+* vsp and vsn carry the input currents for the input capacitance. autozero
+* is low, as in a conversion. rhold stands for the level that autozero leaves
+* on the latch side, which the operating point cannot know.
 
 vsp    inp    inpd   0
 vsn    inn    innd   0
-xdut   inpd   innd   outp   outn   vdda   0      preamp
+xdut   inpd   innd   outp   outn   0      vcm    vdda   0      preamp
 xlat   outp   outn   0      q      vddl   0      strongarm_latch
 cwirep outp   0      10f
 cwiren outn   0      10f
+rholdp outp   vcm    1t
+rholdn outn   vcm    1t
 
 .control
 op
 let vsd    = v(vdda) - v(xdut.tail)
 let vdsat  = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin = vsd - vdsat
-let vocm   = (v(outp) + v(outn))/2
+let vdcm   = (v(xdut.drain_p) + v(xdut.drain_n))/2
 echo "tail_margin_v = $&margin"
-echo "output_cm_v = $&vocm"
+echo "drain_cm_v = $&vdcm"
 
+* gain at the latch inputs, read at 100 kHz, above the corner that the off
+* autozero switches set
 ac dec 40 1e3 1e10
 let gain = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
-meas ac g0 find gain at=1e3
+meas ac g0 find gain at=100e3
 let g3 = g0/sqrt(2)
 meas ac f3 when gain=g3 fall=1
 let gain_db = 20*log10(g0)

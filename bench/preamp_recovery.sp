@@ -17,6 +17,10 @@ rcm    vcmsrc vcm    {rcm}
 vclk   clks   0      pulse(0 {vdd} {0.5/fclk-0.5n} 1n 1n {0.5/fclk-1n} {1/fclk})
 rclk   clks   clk    {rclk}
 
+* autozero ends before the first step, with the inputs at rest
+vzero  zeros  0      pwl(0 {vdd} 3n {vdd} 3.3n 0)
+rzero  zeros  autozero {rclk}
+
 * ------------------------------------------------------------------------------
 * Top plates
 * ------------------------------------------------------------------------------
@@ -45,7 +49,7 @@ rdcn   inn    vcm    1g
 * Comparator
 * ------------------------------------------------------------------------------
 
-xpre   inp    inn    outp   outn   vdda   0      preamp
+xpre   inp    inn    outp   outn   autozero vcm  vdda   0      preamp
 xlat   outp   outn   clk    q      vddl   0      strongarm_latch
 cwirep outp   0      10f
 cwiren outn   0      10f

@@ -1,8 +1,8 @@
 * ==============================================================================
-* preamp.spice    PMOS-input preamplifier with bled poly loads
+* preamp.spice    PMOS-input preamplifier with output offset storage
 * ==============================================================================
 
-.subckt preamp inp inn outp outn vdd vss
+.subckt preamp inp inn outp outn autozero vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -39,9 +39,8 @@ xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
 * ------------------------------------------------------------------------------
 * The pair is kept small because its gate capacitance sits on the top plates
 * and changes with the residue, which skews the weights of the array. At
-* 40/0.75 each input adds 70 to 90 fF. Half the width gives 40 to 55 fF but
-* raises the mismatch offset of the preamp from 1.6 to 2.2 mV rms (30 draws at
-* tt).
+* 40/0.75 each input adds 70 to 90 fF. Its own offset is stored on the
+* coupling capacitors, so the width is set by gain alone.
 * L = 0.5 gave 18.0 dB at ff, because its output resistance came down to the
 * order of the load.
 
@@ -50,27 +49,27 @@ xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
 * drain room and 14.8 dB of gain. Body effect lifts the sources and restores
 * the room.
 
-xmpp   outn  inp   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40  l=0.75 nf=8
-+      ad=5.8   as=7.25  pd=42.32  ps=52.9
-xmpn   outp  inn   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40  l=0.75 nf=8
-+      ad=5.8   as=7.25  pd=42.32  ps=52.9
+xmpp   drain_n inp  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=30  l=1 nf=6
++      ad=4.35  as=5.8   pd=31.74  ps=42.32
+xmpn   drain_p inn  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=30  l=1 nf=6
++      ad=4.35  as=5.8   pd=31.74  ps=42.32
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * NMOS sinks at 1.5 x the sink bias take about half of each pair current, so
-* the poly loads can be 130 kohm at an output common mode near 0.55 V. Gain
+* the poly loads can be 130 kohm at a drain common mode near 0.55 V. Gain
 * follows the load, while the common mode follows the load times the
 * difference of two mirrored currents, which still tracks the ratio of load
 * to bias resistor. L = 4 keeps the sinks above 5 Mohm.
 
-xmbp   outp  nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
+xmbp   drain_p nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
 +      ad=0.58  as=0.58  pd=5.16   ps=5.16
-xmbn   outn  nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
+xmbn   drain_n nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
 +      ad=0.58  as=0.58  pd=5.16   ps=5.16
 
-xrlp   outp  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
-xrln   outn  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
+xrlp   drain_p vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
+xrln   drain_n vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
 
 * ------------------------------------------------------------------------------
 * Output clamp
@@ -81,9 +80,29 @@ xrln   outn  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
 * from 0.016 to 0.003 LSB for about a fifth of the bandwidth. At the 0.1 V of
 * a small residue they leave the gain unchanged.
 
-xmcp   outp  outp  outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5
-+      ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmcn   outn  outn  outp  vss   sky130_fd_pr__nfet_01v8_lvt w=2   l=0.5
-+      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcp   drain_p drain_p drain_n vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5
++      ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmcn   drain_n drain_n drain_p vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5
++      ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
+* Output offset storage
+* ------------------------------------------------------------------------------
+* While autozero is high the top switch shorts the inputs, and each coupling
+* capacitor stores its drain's offset against vcm. autozero ends one period
+* before sampling does, so the top switch opens on a stored offset. The latch
+* side then floats at vcm plus the amplified residue.
+
+* 75 fF metal 1 and 2 finger capacitors, c1 (2 fF to substrate) on the drains
+xccp   outp   drain_p vss  sky130_fd_pr__cap_vpp_11p5x11p7_m1m2_noshield
+xccn   outn   drain_n vss  sky130_fd_pr__cap_vpp_11p5x11p7_m1m2_noshield
+
+* Standard-Vt and L = 0.5 for low leakage over a conversion at ff, 85 C.
+* The latch side swings about 0.3 V either way of vcm, which keeps the gate 0.3 V
+* or more below both ends when off.
+xazp   outp   autozero vcm  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazn   outn   autozero vcm  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends preamp

@@ -3,7 +3,7 @@
 * ==============================================================================
 * The level above the leaf cells. Benches include it; it is not a cell of its own.
 
-.subckt sar_adc vinp vinn vref vcm clk sample compare
+.subckt sar_adc vinp vinn vref vcm clk sample autozero compare
 + up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + lsbp lsbn comp vdd vss
 
@@ -37,6 +37,7 @@ xbuf_d2 dn2 bd2 vdd vss buffer
 xbuf_d1 dn1 bd1 vdd vss buffer
 xbuf_d0 dn0 bd0 vdd vss buffer
 xbuf_lp lsbp blp vdd vss buffer
+xbuf_az autozero baz vdd vss buffer
 xbuf_ln lsbn bln vdd vss buffer
 
 * ------------------------------------------------------------------------------
@@ -93,7 +94,7 @@ xdrv_nl nl vref vcm smp_drv vss bln vdd vss switch_driver units=1
 
 xarray top_p top_n p7 p6 p5 p4 p3 p2 p1 p0 pl n7 n6 n5 n4 n3 n2 n1 n0 nl vss cdac_array
 xtop top_p top_n vcm smp_top smp_top_b vdd vss top_switch
-xpre top_p top_n pre_p pre_n vdd vss preamp
+xpre top_p top_n pre_p pre_n baz vcm vdd vss preamp
 xlatch pre_p pre_n clk_latch comp vdd vss strongarm_latch
 
 * ------------------------------------------------------------------------------
@@ -108,6 +109,7 @@ cw_smp_drv smp_drv vss 60f
 cw_pre_p pre_p vss 10f
 cw_pre_n pre_n vss 10f
 cw_comp comp vss 5f
+cw_baz baz vss 20f
 cw_bu7 bu7 vss 20f
 cw_bu6 bu6 vss 20f
 cw_bu5 bu5 vss 20f

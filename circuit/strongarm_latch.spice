@@ -27,20 +27,20 @@ xmt    tl   clkb vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-xm1    dp   inp  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2    dn   inn  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1    dp   inp  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.6
++      ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2    dn   inn  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.6
++      ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cross-coupled pair, sp rises when inp is above inn
-xm3    sn   sp   dp   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4    sp   sn   dn   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5    sn   sp   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6    sp   sn   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3    sn   sp   dp   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4    sp   sn   dn   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5    sn   sp   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.3
++      ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm6    sp   sn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.3
++      ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * reset
 xmr1   dp   clkb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -9,6 +9,7 @@ module sar_ctrl (
     input  logic       rst_n,
     input  logic       comp,
     output logic       sample,
+    output logic       autozero,
     output logic       compare,
     output logic [7:0] up,
     output logic [7:0] down,
@@ -22,7 +23,10 @@ module sar_ctrl (
     // Period count
     // --------------------------------------------------------------------------
     // period holds the index of the current period less one (0 to 15).
+    // autozero ends one period before sample, so that the comparator holds
+    // its stored offset before the top switch opens.
 
+    localparam logic [3:0] ZERO_END  = 4'd5;
     localparam logic [3:0] FIRST_BIT = 4'd6;
     localparam logic [3:0] LSB_DOWN  = 4'd14;
     localparam logic [3:0] LAST      = 4'd15;
@@ -45,6 +49,7 @@ module sar_ctrl (
         if (!rst_n) begin
             period     <= 4'd0;
             sample     <= 1'b1;
+            autozero   <= 1'b1;
             compare    <= 1'b0;
             up         <= '0;
             down       <= '0;
@@ -53,10 +58,11 @@ module sar_ctrl (
             code       <= '0;
             valid      <= 1'b0;
         end else begin
-            period  <= period_next;
-            sample  <= (period_next < FIRST_BIT);
-            compare <= (period_next >= FIRST_BIT);
-            valid   <= (period == LAST);
+            period   <= period_next;
+            sample   <= (period_next < FIRST_BIT);
+            autozero <= (period_next < ZERO_END);
+            compare  <= (period_next >= FIRST_BIT);
+            valid    <= (period == LAST);
 
             // D1 to D8, group 7 first
             if (period >= FIRST_BIT && period < LSB_DOWN) begin

@@ -13,7 +13,7 @@
 //
 //     actrl [clk rst_n comp]
 //     +     [sample compare up0 .. up7 down0 .. down7 lsb_down_p lsb_down_n
-//     +      code0 .. code9 valid] ctrl
+//     +      code0 .. code9 valid autozero] ctrl
 //
 // Position in the list is given in the table below.
 //
@@ -26,6 +26,7 @@
 //                                               19         lsb_down_n
 //                                               20 to 29   code[0] to code[9]
 //                                               30         valid
+//                                               31         autozero
 //
 // The clock bridge must have a single threshold (in_low = in_high). A band
 // between them gives an unknown state, and 1 to X and X to 0 are then two
@@ -34,18 +35,18 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  din,
-    output logic [30:0] dout
+    output logic [31:0] dout
 );
 
     logic [2:0]  in_list;
-    logic [30:0] out_list;
+    logic [31:0] out_list;
 
     // list order
     always_comb begin
         for (int i = 0; i < 3; i++)
             in_list[i] = din[2 - i];
-        for (int i = 0; i < 31; i++)
-            dout[i] = out_list[30 - i];
+        for (int i = 0; i < 32; i++)
+            dout[i] = out_list[31 - i];
     end
 
     sar_ctrl u_ctrl (
@@ -59,7 +60,8 @@ module sar_ctrl_cosim (
         .lsb_down_p (out_list[18]),
         .lsb_down_n (out_list[19]),
         .code       (out_list[29:20]),
-        .valid      (out_list[30])
+        .valid      (out_list[30]),
+        .autozero   (out_list[31])
     );
 
 endmodule

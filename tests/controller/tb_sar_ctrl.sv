@@ -28,6 +28,7 @@ module tb_sar_ctrl;
     logic       rst_n = 1'bx;
     logic       comp  = 1'bx;
     logic       sample;
+    logic       autozero;
     logic       compare;
     logic [7:0] up;
     logic [7:0] down;
@@ -41,6 +42,7 @@ module tb_sar_ctrl;
         .rst_n      (rst_n),
         .comp       (comp),
         .sample     (sample),
+        .autozero   (autozero),
         .compare    (compare),
         .up         (up),
         .down       (down),
@@ -119,6 +121,7 @@ module tb_sar_ctrl;
     int         ideal;
 
     logic       want_sample;
+    logic       want_autozero;
     logic       want_compare;
     logic [7:0] want_up;
     logic [7:0] want_down;
@@ -162,8 +165,9 @@ module tb_sar_ctrl;
     // group k moves at the end of period 14 - k, the LSB-down unit at the
     // end of period 15, and everything goes back to Vcm at the end of 16
     task automatic model_outputs();
-        want_sample  = (model_period <= 6);
-        want_compare = (model_period >= 7);
+        want_sample   = (model_period <= 6);
+        want_autozero = (model_period <= 5);
+        want_compare  = (model_period >= 7);
 
         for (int k = 0; k < 8; k++)
             if (model_period >= 15 - k) begin
@@ -240,6 +244,7 @@ module tb_sar_ctrl;
     task automatic check_outputs();
         model_outputs();
         check("sample",     sample,     want_sample);
+        check("autozero",   autozero,   want_autozero);
         check("compare",    compare,    want_compare);
         check("up",         up,         want_up);
         check("down",       down,       want_down);

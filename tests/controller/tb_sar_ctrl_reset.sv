@@ -17,6 +17,7 @@ module tb_sar_ctrl_reset;
     logic       rst_n = 1'bx;
     logic       comp  = 1'bx;
     logic       sample;
+    logic       autozero;
     logic       compare;
     logic [7:0] up;
     logic [7:0] down;
@@ -30,6 +31,7 @@ module tb_sar_ctrl_reset;
         .rst_n      (rst_n),
         .comp       (comp),
         .sample     (sample),
+        .autozero   (autozero),
         .compare    (compare),
         .up         (up),
         .down       (down),
@@ -48,12 +50,12 @@ module tb_sar_ctrl_reset;
     int seed            = SEED;
 
     task automatic look();
-        logic [30:0] outputs;
+        logic [31:0] outputs;
         int          count;
 
-        outputs = {sample, compare, up, down, lsb_down_p, lsb_down_n, code, valid};
+        outputs = {sample, autozero, compare, up, down, lsb_down_p, lsb_down_n, code, valid};
         count   = 0;
-        for (int i = 0; i < 31; i++)
+        for (int i = 0; i < 32; i++)
             if ($isunknown(outputs[i]))
                 count++;
 
