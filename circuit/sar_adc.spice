@@ -127,4 +127,61 @@ cw_bd0 bd0 vss 20f
 cw_blp blp vss 20f
 cw_bln bln vss 20f
 
+* Bottom plates from the array's pins to their group's switch and driver,
+* the nine groups stacked up the array's outer edge (N side the mirror
+* image). From group 7 to the LSB-down unit: m2 stub 3.7 to 16.5 um, m3
+* riser 42.5 to 2.8 um, m2 into and along the row 24.8 to 12.0 um. Magic's
+* sky130A extraction of 0.4 um test wires gives 0.083 (m2) and 0.087 (m3)
+* fF/um alone, 0.055 and 0.054 beside one wire at 1.2 um, 0.026 and 0.020
+* between two.
+
+cw_p7  p7  vss 5.4f
+cw_p6  p6  vss 3.1f
+cw_p5  p5  vss 2.9f
+cw_p4  p4  vss 2.7f
+cw_p3  p3  vss 2.5f
+cw_p2  p2  vss 2.3f
+cw_p1  p1  vss 2.2f
+cw_p0  p0  vss 2.0f
+cw_pl  pl  vss 2.2f
+cw_n7  n7  vss 5.4f
+cw_n6  n6  vss 3.1f
+cw_n5  n5  vss 2.9f
+cw_n4  n4  vss 2.7f
+cw_n3  n3  vss 2.5f
+cw_n2  n2  vss 2.3f
+cw_n1  n1  vss 2.2f
+cw_n0  n0  vss 2.0f
+cw_nl  nl  vss 2.2f
+
+* Neighbouring groups side by side in the stubs and risers at 1.2 um:
+* 0.033 (m2) and 0.046 (m3) fF/um.
+
+cw_p7_p6  p7 p6  1.7f
+cw_p6_p5  p6 p5  1.5f
+cw_p5_p4  p5 p4  1.3f
+cw_p4_p3  p4 p3  1.2f
+cw_p3_p2  p3 p2  1.0f
+cw_p2_p1  p2 p1  0.9f
+cw_p1_p0  p1 p0  0.7f
+cw_p0_pl  p0 pl  0.6f
+cw_n7_n6  n7 n6  1.7f
+cw_n6_n5  n6 n5  1.5f
+cw_n5_n4  n5 n4  1.3f
+cw_n4_n3  n4 n3  1.2f
+cw_n3_n2  n3 n2  1.0f
+cw_n2_n1  n2 n1  0.9f
+cw_n1_n0  n1 n0  0.7f
+cw_n0_nl  n0 nl  0.6f
+
+* Top plates from the inner ends of their buses to the preamp above the
+* middle of the top edge and the top switch to its left. m5 rises 4.7 um,
+* 2.7 um of it over the dummy row's m4 and m3 (0.32 fF/um) and 2.0 um
+* clear (0.089). m3 runs 8 um (top_p) and 17 um (top_n) at 0.087 fF/um,
+* 5 um of it as a pair at 1.2 um (0.054 each to vss, 0.046 between).
+
+cw_top_p    top_p    vss   1.6f
+cw_top_n    top_n    vss   2.3f
+cw_top_pn   top_p    top_n 0.2f
+
 .ends sar_adc
