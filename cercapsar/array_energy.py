@@ -65,6 +65,42 @@ def read_array(path, unit):
     return units, wiring
 
 
+def read_routes(path, cell="sar_adc"):
+    """Capacitors of cell that load the array's plates, as the routes between blocks.
+
+    A capacitor from a plate or top plate to any net but another plate, a top
+    plate or vss has no place in the linear model and is an error.
+    """
+    known = set(PLATES) | set(TOPS) | {"vss"}
+    routes, inside, found = {}, False, False
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*+":
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or fields[0][0] not in "cC":
+            continue
+        if len(fields) < 4:
+            raise MeasureError(f"capacitor line too short: {line!r}")
+        pair = (fields[1], fields[2])
+        if not set(pair) & (known - {"vss"}):
+            continue
+        if not set(pair) <= known:
+            raise MeasureError(f"route from the array to another net: {line!r}")
+        routes[pair] = routes.get(pair, 0.0) + capacitance(fields[3])
+    if not found:
+        raise MeasureError(f"no cell {cell} in {path}")
+    if not routes:
+        raise MeasureError(f"no capacitor on the array's nets in {cell} of {path}")
+    return routes
+
+
 # ------------------------------------------------------------------------------
 # Switching
 # ------------------------------------------------------------------------------
@@ -139,11 +175,27 @@ PARTS = (
 )
 
 
-def parts(units, wiring, device_top=0.0):
+def add_parts(network, wiring, figures, previous, prefix=""):
+    for name, belongs in PARTS:
+        added = {pair: value for pair, value in wiring.items() if belongs(*pair)}
+        for pair, value in added.items():
+            network[pair] = network.get(pair, 0.0) + value
+        total = energy(network)
+        figures[prefix + name] = total - previous
+        figures[prefix + name.replace("_pj", "_ff")] = sum(added.values())
+        previous = total
+    left = set(wiring) - {pair for pair in wiring if any(belongs(*pair) for _, belongs in PARTS)}
+    if left:
+        raise MeasureError(f"wiring in no part: {sorted(left)}")
+    return previous
+
+
+def parts(units, wiring, device_top=0.0, routes=None):
     """Energy of the units alone, then what each kind of load adds, in joules.
 
     device_top is the load of the devices on each top plate. It goes in
     first, because a top-plate load changes what every later part costs.
+    The routes between the blocks go in last, as parts of their own.
     """
     network = dict(units)
     figures = {"units_pj": energy(network)}
@@ -151,18 +203,9 @@ def parts(units, wiring, device_top=0.0):
         network[(top, "vss")] = network.get((top, "vss"), 0.0) + device_top
     figures["device_top_pj"] = energy(network) - figures["units_pj"]
     previous = figures["units_pj"] + figures["device_top_pj"]
-    for name, belongs in PARTS:
-        added = {pair: value for pair, value in wiring.items() if belongs(*pair)}
-        for pair, value in added.items():
-            network[pair] = network.get(pair, 0.0) + value
-        total = energy(network)
-        figures[name] = total - previous
-        figures[name.replace("_pj", "_ff")] = sum(added.values())
-        previous = total
-    left = set(wiring) - {pair for pair in wiring if any(belongs(*pair) for _, belongs in PARTS)}
-    if left:
-        raise MeasureError(f"wiring in no part: {sorted(left)}")
-    figures["array_pj"] = previous
+    figures["array_pj"] = add_parts(network, wiring, figures, previous)
+    if routes is not None:
+        figures["total_pj"] = add_parts(network, routes, figures, figures["array_pj"], "route_")
     return figures
 
 
@@ -172,10 +215,12 @@ def main(argv):
     parser.add_argument("unit_ff", type=float, help="unit capacitance at the corner (unit_cap's unit_ff)")
     parser.add_argument("--device-top-ff", type=float, default=0.0,
                         help="device load on each top plate, from dac_steps on the bare schematic array")
+    parser.add_argument("--routes", help="netlist whose sar_adc holds the estimated routes between blocks")
     args = parser.parse_args(argv[1:])
     try:
         units, wiring = read_array(args.netlist, args.unit_ff * 1e-15)
-        figures = parts(units, wiring, args.device_top_ff * 1e-15)
+        routes = read_routes(args.routes) if args.routes else None
+        figures = parts(units, wiring, args.device_top_ff * 1e-15, routes)
     except (MeasureError, OSError) as error:
         print(f"array_energy: {error}", file=sys.stderr)
         return 1
