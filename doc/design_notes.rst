@@ -678,3 +678,347 @@ CI starts the two configurations from one make with -j 2, and the flow's
 make inherited that make's -j and jobserver, under which its stages are not
 safe. flow/run.sh now starts the flow with MAKEFLAGS, MFLAGS and MAKELEVEL
 removed from its environment.
+
+30. Estimated routes between the blocks
+=======================================
+
+The nets between the drawn array and the blocks around it had no wire load
+in circuit/sar_adc.spice. Their loads are now estimated from a floorplan
+sketch of the converter around the array as drawn (216.7 x 77.6 um). The
+P side is described here, and the N side is its mirror image.
+
+The bottom-plate pins p7 to pl are on metal 2 at the left end of their
+buses, on a 1.6 um pitch from 13.0 um (p7) down to 0.2 um (pl) above the
+bottom edge, below the substrate tap. The sample switch and driver of each
+group are placed side by side in one row, and the nine rows are stacked up
+the left edge beyond the tap, from the bottom edge, in the order LSB-down
+unit, 0, 1 and so on up to 7. Each row is 6 um high, except 8 um for group 6
+and 11 um for group 7, whose switch holds 96 um of PMOS in 16 fingers of
+6 um, so the stack reaches 61 um up the 77.6 um edge. Each net leaves its pin
+in metal 2 and turns up in metal 3 on the buses' 1.6 um pitch, p7 first, so
+that the stubs and risers form a staircase without crossings. The riser ends
+at the middle of the group's row, and the net enters the row in metal 2 and
+runs 10 um along it from the switch to the driver.
+
+The top-plate pins top_p and top_n are on metal 4 at the outer ends of the
+top buses, 3.1 um below the top edge. The buses themselves end 8.5 um
+apart near the middle of the top edge. The preamp is centred above the
+middle of the top edge with its input pair over the two bus ends, and the
+top switch is placed to its left. Each top net is taken from the inner end
+of its bus up over the dummy row in metal 5, because metal 4 there would
+meet the dummies' top plates, and then in metal 3 to the preamp input and
+on to the top switch. The drawn pin labels would have to be moved to the
+inner ends when the converter is drawn as one macro. A route from the labels
+as drawn would add about 103 um of metal 3 along the top edge, or 9 fF on
+each plate, which is 0.4 % of the plate's 2.37 pF at tt.
+
+The capacitance per um was taken from Magic's default extraction with the
+kit's sky130A technology file, on test wires 100 um long. The wires were 0.4 um wide in
+metal 2 and metal 3, as the array's buses and trunks, and 1.6 um wide in
+metal 5, the layer's least width. Neighbours were 1.2 um apart. The figures
+are given in the following table, in fF/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - To vss, alone
+     - To vss, beside one wire
+     - To vss, between two
+     - To each neighbour
+   * - Metal 2, 0.4 um
+     - 0.083
+     - 0.055
+     - 0.026
+     - 0.033
+   * - Metal 3, 0.4 um
+     - 0.087
+     - 0.054
+     - 0.020
+     - 0.046
+   * - Metal 5, 1.6 um
+     - 0.089
+     -
+     -
+     -
+   * - Metal 5, 1.6 um, over a metal 4 and metal 3 plate at vss
+     - 0.316
+     -
+     -
+     -
+
+The bottom-plate routes are given in the following table. Stub and riser
+lengths are those of the staircase, and the length beside the next group is
+where the net runs next to the net of the next smaller group in the stub and
+riser. The p7 riser also runs beside the tap's metal 3 for 41.5 um, which is
+counted to vss at the neighbour's figure. As an example, p7 takes 0.20 fF in
+its stub (3.7 um beside one wire), 1.21 fF in its riser to the substrate
+(32.0 um between two wires and 10.5 um beside one), 1.92 fF to the tap and
+2.06 fF in its row, 5.4 fF in all. Each figure applies to the P net and to
+its N mirror alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Stub, metal 2 (um)
+     - Riser, metal 3 (um)
+     - Row, metal 2 (um)
+     - Beside the next group, metal 2 and metal 3 (um)
+     - To vss (fF)
+     - To the next group (fF)
+   * - p7, n7
+     - 3.7
+     - 42.5
+     - 24.8
+     - 3.7, 33.0
+     - 5.4
+     - 1.7
+   * - p6, n6
+     - 5.3
+     - 34.6
+     - 23.2
+     - 5.3, 27.6
+     - 3.1
+     - 1.5
+   * - p5, n5
+     - 6.9
+     - 29.2
+     - 21.6
+     - 6.9, 23.2
+     - 2.9
+     - 1.3
+   * - p4, n4
+     - 8.5
+     - 24.8
+     - 20.0
+     - 8.5, 18.8
+     - 2.7
+     - 1.2
+   * - p3, n3
+     - 10.1
+     - 20.4
+     - 18.4
+     - 10.1, 14.4
+     - 2.5
+     - 1.0
+   * - p2, n2
+     - 11.7
+     - 16.0
+     - 16.8
+     - 11.7, 10.0
+     - 2.3
+     - 0.9
+   * - p1, n1
+     - 13.3
+     - 11.6
+     - 15.2
+     - 13.3, 5.6
+     - 2.2
+     - 0.7
+   * - p0, n0
+     - 14.9
+     - 7.2
+     - 13.6
+     - 14.9, 1.2
+     - 2.0
+     - 0.6
+   * - pl, nl
+     - 16.5
+     - 2.8
+     - 12.0
+     -
+     - 2.2
+     -
+
+Each side's bottom routes add 446 um of wire, 25.2 fF to vss and 8.7 fF
+between groups. The top-plate routes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Layer
+     - Length (um)
+     - To vss (fF)
+     - To the other top plate (fF)
+   * - top_p
+     - Over the dummy row, then clear
+     - Metal 5
+     - 2.7, 2.0
+     - 0.85, 0.18
+     -
+   * -
+     - To the preamp and the top switch, 5 um of it beside top_n
+     - Metal 3
+     - 8
+     - 0.53
+     - 0.23
+   * - top_n
+     - Over the dummy row, then clear
+     - Metal 5
+     - 2.7, 2.0
+     - 0.85, 0.18
+     -
+   * -
+     - To the preamp and the top switch, 5 um of it beside top_p
+     - Metal 3
+     - 17
+     - 1.31
+     - the same 0.23
+
+In sar_adc these are 1.6 fF (top_p) and 2.3 fF (top_n) to vss and 0.2 fF
+between the plates. The bottom routes stay clear of the top plates, and
+their loads are held by the drivers, so they add no weight error. They cost
+Vref charge and load the drivers and switches. The sketch leaves out the
+cells' own wiring and the input, phase and control lines, whose loads in
+sar_adc are unchanged.
+
+The benches that carry the new loads were run on the extracted array with
+``signoff sim signoff/cercapsar.toml BENCH --corner C --out
+build/runs/wires_BENCH_C -j 2`` (2026-12-25). sample_settling builds its own
+P side from cdac_array without sar_adc, so it does not see these loads. Its
+run decks were therefore also run in plain ngspice with the plate and top
+loads of sar_adc added after the array (vss taken as ground), which gave
+0.00011, 0.00009 and 0.00062 LSB at tt, ss and ff, the same as without them.
+The figures are compared in the following table with those of the CI run
+named in the README's results, given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (unit)
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - levels_error, eight codes exact (LSB)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - vref_energy (pJ)
+     - 1.476 (1.446)
+     - 1.704 (1.674)
+     - 1.296 (1.266)
+   * - supply_current (uA)
+     - 27.2 (27.2)
+     - 19.4
+     - 41.0
+   * - vref_sample_charge (fC)
+     - 0.76 (0.78)
+     - 0.75 (0.75)
+     - 0.63 (0.64)
+   * - dac_weight (%)
+     - -0.67 (-0.67)
+     - -0.47 (-0.47)
+     - +0.97 (+0.98)
+   * - dac_lsb_down (LSB)
+     - 0.993 (0.993)
+     - 0.995 (0.995)
+     - 1.000 (1.000)
+   * - dac_settling (LSB)
+     - 0.0001 (0.0001)
+     - 0.0008 (0.0011)
+     - 0.0011 (0.0010)
+   * - sample_settling (LSB)
+     - 0.0001 (0.0001)
+     - 0.0001 (0.0001)
+     - 0.0006 (0.0006)
+
+Every row is still met. The energy rose by 0.030 pJ at each corner, and the
+stretch energy of 1.5 pJ is still met at tt and ff and missed at ss, now by
+0.204 pJ. The ripple, phases and agreement benches also include sar_adc and
+were not run with the new loads.
+
+31. Vref energy with the routes between the blocks
+==================================================
+
+The account of entry 21 was made again with the routes of entry 30 as parts
+of their own, and this account supersedes it. ``python3 -m
+cercapsar.array_energy NETLIST UNIT_FF --device-top-ff DEVICE_FF --routes
+circuit/sar_adc.spice`` reads the capacitors of sar_adc on the plate and top
+nets and adds them after the array's own parts. It was run on the extracted
+array of the convert runs of entry 30 (netlists/cdac_array.spice, the same
+file at every corner), with the unit of unit_cap (9.25, 11.24 and 7.52 fF)
+and the device load on each top plate of entry 21 (72.4, 68.0 and 101.2 fF).
+That load was measured before sar_adc held any top-plate route, so the
+routes are not counted twice. The device parts come from ``python3 -m
+cercapsar.energy_parts C RUN_DECK LSB_MV`` with the run deck of each convert
+run and the LSB of each dac_steps run of entry 30 (2.2497, 2.2680 and
+2.2022 mV). Only its device parts are taken, and they differ from those of
+entry 18 by at most 0.001 pJ. The outputs are kept in
+build/runs/wires_array_energy and build/runs/wires_energy_parts
+(2026-12-25).
+
+The account is given in the following table, in pJ. The sums are taken
+before rounding. The measured row is vref_energy_pj of the convert runs
+build/runs/wires_convert_tt_1v80_27c, wires_convert_ss_1v62_m20c and
+wires_convert_ff_1v98_85c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Ideal switching of the units
+     - 1.0797
+     - 1.3120
+     - 0.8777
+   * - Device load on the top plates
+     - 0.0184
+     - 0.0174
+     - 0.0251
+   * - Array, bottom routes to their own top plate (345 fF)
+     - 0.0786
+     - 0.0786
+     - 0.0787
+   * - Array, bottom plates and routes to vss (279 fF)
+     - 0.0966
+     - 0.0966
+     - 0.0966
+   * - Array, between different groups (89 fF)
+     - 0.0668
+     - 0.0668
+     - 0.0668
+   * - Array, top plates to vss (63 fF)
+     - 0.0077
+     - 0.0078
+     - 0.0074
+   * - Routes between the blocks, bottom plates to vss (50.6 fF)
+     - 0.0166
+     - 0.0166
+     - 0.0166
+   * - Routes between the blocks, between groups (17.8 fF)
+     - 0.0127
+     - 0.0127
+     - 0.0127
+   * - Routes between the blocks, top plates (4.1 fF)
+     - 0.0006
+     - 0.0006
+     - 0.0005
+   * - Input switches, legs and driver
+     - 0.1006
+     - 0.0979
+     - 0.1034
+   * - Sum
+     - 1.4783
+     - 1.7070
+     - 1.2857
+   * - Measured by convert
+     - 1.4761
+     - 1.7038
+     - 1.2963
+   * - Sum against measured
+     - +0.15 %
+     - +0.19 %
+     - -0.82 %
+
+The routes between the blocks add 0.0299 pJ at each corner, and convert
+measured 0.030 pJ more at each corner than in the CI run. The routes of the
+LSB-down units cost nothing, because those units never go to Vref. The
+bottom-plate routes to vss cost about 0.33 pJ/pF and those between groups
+about 0.71 pJ/pF, close to the 0.36 and 0.72 pJ/pF of a plate that goes to
+Vref in half the conversions, so a shorter stack of rows, or risers spaced
+wider than 1.2 um, is the way to cut this part when the converter is drawn.
