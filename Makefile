@@ -17,7 +17,7 @@ CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
 .PHONY: all rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
-        model sweep-linearity datasheet test pytest signoff clean
+        driver-overlap model sweep-linearity datasheet test pytest signoff clean
 
 all: rtl netlists draw
 
@@ -87,6 +87,12 @@ crossings: all
 mc-convert: all
 	-signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 3 \
 		--out build/mc_convert -j $(JOBS)
+
+# Break-before-make of the group 0 and LSB-down drivers at each corner,
+# recorded in build/driver_overlap whether it passes or fails.
+driver-overlap: all
+	-signoff sim sweep/driver_overlap.toml driver_overlap \
+		--corner $(subst $(space),$(comma),$(CORNERS)) --out build/driver_overlap -j $(JOBS)
 
 # The model bench at typical: its block runs, then DNL, INL and SNDR over
 # 200 mismatch draws.
