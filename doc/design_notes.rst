@@ -678,3 +678,172 @@ CI starts the two configurations from one make with -j 2, and the flow's
 make inherited that make's -j and jobserver, under which its stages are not
 safe. flow/run.sh now starts the flow with MAKEFLAGS, MFLAGS and MAKELEVEL
 removed from its environment.
+
+30. Break-before-make of the smallest drivers
+=============================================
+
+Entry 17 showed break-before-make on a group 7 driver only. The bench
+driver_overlap repeats it for the smallest drivers at the kit's least
+widths: the P-side and N-side group 0 drivers (units=1, with up and down
+exchanged on the N side) and the P-side LSB-down driver (units=1, up at vss).
+Each drives one 2 x 2 um cap_mim_m3_1 unit with its top plate at Vcm, 0.6 fF
+of estimated plate and route load and the open input switch of units=1.
+Vref and Vcm come through 200 ohm. The requests come from bench sources
+through 100 ohm and a control buffer with 20 fF of wire. smp comes from the
+smp_drv cell, as in the converter, loaded with 60 fF of wire and 69 fF for
+the fifteen other drivers (4.6 fF each, their charge over a full swing of smp
+at tt, scratch run build/runs/cap_smp). The sequence takes each driver
+through every step that the controller makes and through every step into
+and out of code 11, once with 0.3 ns source edges and once with 1 ns edges.
+
+A leg is taken as conducting while its gate-source voltage exceeds its
+threshold by 0.15 V, the criterion of entry 17, with its source at the lower
+terminal of an NMOS and the higher of a PMOS. The thresholds come from an
+operating point of each leg device alone at the corner, at 0.6 V between
+drain and source. The Vcm leg is read with its source at ground and at Vcm,
+and in between on the straight line. The thresholds are given in the
+following table, in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Vref, low-Vt PMOS 0.42/0.35 um, source at Vref
+     - 0.379
+     - 0.567
+     - 0.166
+   * - Vcm, low-Vt NMOS 0.42/0.5 um, source at ground
+     - 0.512
+     - 0.579
+     - 0.431
+   * - Vcm, the same, source at Vcm
+     - 0.610
+     - 0.674
+     - 0.532
+   * - Ground, NMOS 0.42/0.15 um
+     - 0.782
+     - 0.873
+     - 0.697
+
+For each step the bench measures the time that each pair of legs spends
+above the criterion together, the delay from the driver's first input edge
+at vdd/2 to its last leg edge at 0.15 V of overdrive, and the highest
+overdrive that both legs of a pair reach at once. It also checks that the
+legs and the plate end in the state of the decode table. Crossings are
+interpolated linearly between time points. Given overdrives with known
+answers pass through the same code in every run (figure check_misses). With
+the sign of the delay changed, the overlap halved or the last step kept in
+place of the worst, the check reported 2, 4 and 1 misses (plain ngspice on
+the tt run deck, build/runs/overlap_mutant_*).
+
+The figures come from ``make driver-overlap JOBS=2`` on commit 13898e9,
+which runs ``signoff sim sweep/driver_overlap.toml driver_overlap --corner
+tt_1v80_27c,ss_1v62_m20c,ff_1v98_85c --out build/driver_overlap -j 2``
+(2026-12-25, schematic). The same decks with a 10 ps time step in place of
+20 ps (plain ngspice at ss and ff, build/runs/overlap_step10_*) moved no
+delay or overlap by more than 5 ps and no overdrive by more than 20 mV. The
+results are given in the following table, the worst of the three drivers
+and both edge rates. Each cell holds the overlap (ns), the delay (ns) and the
+highest overdrive reached by both legs of a pair at once (V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Off to Vcm, smp_drv falling
+     - 0, 0.37, -0.69
+     - 0, 0.78, -0.80
+     - 0, 0.20, -0.63
+   * - Vcm to off, smp_drv rising
+     - 0, 0.03, -0.78
+     - 0, 0.06, -0.87
+     - 0, 0.02, -0.70
+   * - Vcm to Vref
+     - 0, 0.17, -0.58
+     - 0, 0.27, -0.73
+     - 0, 0.12, -0.36
+   * - Vref to Vcm
+     - 0, 0.39, -0.76
+     - 0, 0.80, -0.86
+     - 0, 0.22, -0.67
+   * - Vcm to ground
+     - 0, 0.23, -0.51
+     - 0, 0.41, -0.58
+     - 0, 0.16, -0.43
+   * - Ground to Vcm
+     - 0, 0.26, -0.39
+     - 0, 0.52, -0.50
+     - 0, 0.15, -0.26
+   * - Vref to off, request cleared as smp_drv rises
+     - 0, 0.04, -0.78
+     - 0, 0.07, -0.87
+     - 0, 0.03, -0.68
+   * - Ground to off, the same
+     - 0, 0.23, -0.49
+     - 0, 0.39, -0.56
+     - 0, 0.12, -0.32
+   * - Vcm (00) to 11
+     - 0, no leg moves, -0.78
+     - 0, no leg moves, -0.87
+     - 0, no leg moves, -0.70
+   * - 11 to Vcm (00)
+     - 0, no leg moves, -0.77
+     - 0, no leg moves, -0.86
+     - 0, no leg moves, -0.68
+   * - Vref (10) to 11
+     - 0, 0.26, -0.37
+     - 0, 0.59, -0.64
+     - 0, 0.13, -0.12
+   * - 11 to Vref (10)
+     - 0, 0.18, -0.11
+     - 0, 0.29, -0.29
+     - 0, 0.14, -0.48
+   * - Ground (01) to 11
+     - stays at ground, -0.11
+     - stays at ground, -0.29
+     - 0.86, 3.22, +0.40
+   * - 11 to ground (01)
+     - 0, 0.19, -0.51
+     - 0, 0.33, -0.58
+     - 0, 0.14, -0.43
+
+For codes 00, 10 and 01 and both sampling edges no two legs conducted at
+once at any corner, and at every instant one leg of each pair stayed at
+least 0.26 V below its threshold (ground to Vcm at ff). The longest decode
+and interlock took 0.80 ns (Vref to Vcm at ss), inside the 2 ns that the
+timing budget of the plan (section 4.4) gives to break-before-make. Entry 17
+does not say between which edges its 0.34 ns was taken, so the two figures
+are not compared. The sweep's own rows for these codes are met at every
+corner, and those for code 11 and for the end states are missed, for the
+reason below.
+
+Code 11, which the controller never drives, is read as Vcm after 00 or 10
+but not after 01. In 01 the ground gate is high and holds the Vcm gate low
+through xcn4. When up rises, xcn2 and xcn3 pass up and dn into the Vcm gate
+against xcn4, while nothing can discharge the ground gate, because smp,
+dn_free and the Vcm gate are all low. At tt and ss the Vcm gate settles
+below the threshold of xgn2 (0.40 V at tt), so the driver stays at ground,
+with the plate 600 mV from the Vcm of the decode table and the ground gate
+floating at 1.90 V. The up and down buffers then drive 137 uA (tt) and
+85 uA (ss) into xcn4, and their outputs sag to 1.70 V at tt. At ff the Vcm
+gate rises far enough to turn on xgn2, and the driver reaches Vcm 3.2 ns
+after the input. The Vcm and ground legs then conduct together for 0.86 ns,
+both at 0.40 V of overdrive at the peak, and 7.3 fC passes through the
+ground leg. The gate voltages and the charge were read in probe runs of the
+same decks (build/runs/overlap_probe_tt_1v80_27c and _ff_1v98_85c). The
+following step, 11 to Vref (10), is then a direct step from ground to Vref,
+and its row carries the stuck state's overdrive of -0.11 V at tt. The driver
+was not changed. A pull-down of the ground gate on up, so that 11 clears the
+ground gate from either side, has not been tried.
+
+The first cut of the bench keyed the ground leg as gnd in a list, and
+ngspice read the lone gnd as node 0, so every ground-leg figure failed to
+evaluate. The leg is now keyed ground. Not covered here are the extracted
+array, mismatch, the crossing corners, groups 1 to 7 and the N-side
+LSB-down driver, which is the same cell on its own buffer.
