@@ -159,6 +159,8 @@ def subckt_body(text, cell):
             continue
         if inside and words[0].lower() == ".ends":
             return body
+        if inside and words[0].lower() == ".subckt":
+            break
         if inside:
             body.append(line)
     raise ModelError(f"the netlist holds no complete subcircuit {cell}")
