@@ -17,7 +17,7 @@ CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
 .PHONY: all rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
-        model sweep-linearity datasheet test pytest signoff clean
+        model sweep-linearity column-yield datasheet test pytest signoff clean
 
 all: rtl netlists draw
 
@@ -98,6 +98,18 @@ sweep-linearity: all
 	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--out build/sweep_linearity -j $(JOBS)
 	$(PYTHON) -m model.plots build/sweep_linearity
+
+# Column yield over 10,000 model columns, kept whatever the yield. Each
+# corner's offset mean and sigma come from its own 30 mismatch draws, and a
+# corner without them fails the target once the table is written.
+column-yield: all
+	rm -rf build/column_yield
+	signoff sim $(CONFIG) comparator_offset --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--samples 30 --out build/column_yield/offset -j $(JOBS)
+	-COLUMN_YIELD_OFFSET=$(CURDIR)/build/column_yield/offset/spec/values.csv \
+		signoff sim sweep/column_yield.toml column_yield --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--out build/column_yield/model -j $(JOBS)
+	$(PYTHON) -m model.column_yield table build/column_yield $(CORNERS)
 
 # Datasheet tables and curves, remade from fresh runs in build/datasheet
 DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases \

@@ -162,12 +162,23 @@ def sampled_inputs(parameters, vd, slope=None):
     return vinp - lag_p * slope / 2, vinn + lag_n * slope / 2
 
 
-def convert(array, vinp, vinn, rng=None):
-    """Codes for inputs of shape (draws, lanes); rng None leaves out every noise."""
+def convert(array, vinp, vinn, rng=None, offset_v=None):
+    """Codes for inputs of shape (draws, lanes); rng None leaves out every noise.
+
+    offset_v, one comparator offset for each draw, stands in for the
+    parameters' own offset.
+    """
     parameters = array.parameters
     vinp = np.broadcast_to(vinp, (array.draws, np.shape(vinp)[-1]))
     vinn = np.broadcast_to(vinn, vinp.shape)
     lanes = vinp.shape[1]
+
+    threshold = parameters.comparator_offset_v
+    if offset_v is not None:
+        threshold = np.asarray(offset_v, dtype=float)
+        if threshold.shape != (array.draws,) or not np.all(np.isfinite(threshold)):
+            raise ModelError(f"need {array.draws} finite offsets, one for each draw")
+        threshold = threshold[:, None]
 
     # sampling: plates on the inputs, tops held at Vcm
     driven = np.zeros((array.draws, lanes, len(DRIVEN)))
@@ -192,7 +203,7 @@ def convert(array, vinp, vinn, rng=None):
         difference = top[..., 0] - top[..., 1]
         if rng is not None and parameters.comparator_noise_v > 0:
             difference = difference + parameters.comparator_noise_v * rng.standard_normal(difference.shape)
-        return difference > parameters.comparator_offset_v
+        return difference > threshold
 
     code = np.zeros((array.draws, lanes), dtype=np.int64)
 
