@@ -16,10 +16,19 @@ CROSSINGS        := ff_1v62_85c ss_1v62_m20c_rclow ff_1v98_85c_rchigh
 CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
-.PHONY: all rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
-        driver-overlap model sweep-linearity column-yield datasheet test pytest signoff clean
+.PHONY: all python rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
+        driver-overlap offset-sources model sweep-linearity column-yield datasheet test pytest signoff clean
 
-all: rtl netlists draw
+all: python rtl netlists draw
+
+# The Python packages of requirements.txt, installed on the first run and
+# again when the list changes.
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include rtl/Makefile.inc
 
@@ -117,15 +126,26 @@ column-yield: all
 		--out build/column_yield/model -j $(JOBS)
 	$(PYTHON) -m model.column_yield table build/column_yield $(CORNERS)
 
-# Datasheet tables and curves, remade from fresh runs in build/datasheet
-DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases \
-                     preamp_ac preamp_recovery comparator_noise comparator_offset
+# The comparator offset by device at typical, from the kit's matching
+# constants, into build/offset_sources/spec/offset_sources/tt_1v80_27c.
+offset-sources: all
+	OFFSET_JOBS=$(JOBS) OFFSET_CELLS="preamp strongarm_latch top_switch" \
+		signoff sim sweep/offset_sources.toml offset_sources --corner tt_1v80_27c \
+		--out build/offset_sources
 
-datasheet: all
+# Datasheet tables and curves, remade from fresh runs in build/datasheet. The
+# offset's mismatch draws at each corner and the column yield are those of
+# make column-yield, run first.
+DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases \
+                     preamp_ac preamp_recovery comparator_noise comparator_offset comparator_memory
+
+datasheet: column-yield
 	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--samples 0 --out build/datasheet/cercapsar -j $(JOBS)
-	signoff sim $(CONFIG) comparator_offset unit_cap --corner tt_1v80_27c \
+	signoff sim $(CONFIG) unit_cap --corner tt_1v80_27c \
 		--out build/datasheet/mismatch -j $(JOBS)
+	signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 3 \
+		--out build/datasheet/levels_mismatch -j $(JOBS)
 	signoff sim signoff/cdac_array.toml array_weights --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--out build/datasheet/cdac_array -j $(JOBS)
 	signoff sim sweep/datasheet.toml waveform --corner tt_1v80_27c --out build/datasheet/waveform -j 1

@@ -153,14 +153,14 @@ end
 * Preamp and latch noise
 * ------------------------------------------------------------------------------
 
-* each noise run leaves a spectrum plot and an integrated plot, noise1 to noise6
+* a swept noise run leaves its spectrum plot and then its integrated plot, a
+* one-point run its spectrum alone, and each run ends on the last plot it made,
+* which is read here rather than a plot number
 noise v(outp,outn) vbp dec 20 1e3 1e10
-setplot noise4
 let const.vpre = onoise_total/gpre0
 
 * white noise of the front end, well above its flicker corner
 noise v(odp,odn) vlp lin 1 100e6 100e6
-setplot noise5
 let const.slat = onoise_spectrum/1k/gm100
 
 * ------------------------------------------------------------------------------
@@ -172,7 +172,6 @@ alterparam zero = $&vdd_op
 alterparam coupling = $&kc
 reset
 noise v(stored) vbp dec 20 1e3 1e10
-setplot noise8
 let const.vstore = onoise_total/gpre0
 
 setplot const

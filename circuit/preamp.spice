@@ -39,8 +39,9 @@ xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
 * ------------------------------------------------------------------------------
 * The pair is kept small because its gate capacitance sits on the top plates
 * and changes with the residue, which skews the weights of the array. At
-* 40/0.75 each input adds 70 to 90 fF. Its own offset is stored on the
-* coupling capacitors, so the width is set by gain alone.
+* 30/1 each input adds 79 to 102 fF over the corners (preamp_ac, Miller
+* included, limit 240 fF). Its own offset is stored on the coupling
+* capacitors, so the width is set by gain alone: 19.0 to 19.8 dB.
 * L = 0.5 gave 18.0 dB at ff, because its output resistance came down to the
 * order of the load.
 

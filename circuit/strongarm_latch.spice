@@ -18,21 +18,26 @@ xmcp   clkb clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
-* The preamp outputs sit at 0.4 to 0.73 V over the corners, which leaves a
-* standard-Vt PMOS almost no overdrive at 1.62 V, -20 C, so the input pair is
-* low-Vt.
+* The inputs sit at vcm (0.6 V), where the autozero switches of the preamp
+* leave them, which gives a standard-Vt PMOS little overdrive at 1.62 V, -20 C,
+* so the input pair is low-Vt. The latch's offset is not stored: it reaches the
+* preamp input divided by the preamp gain (about 9.8), so its devices are sized
+* for matching. By-source runs at typical, referred to the preamp input:
+* input pair 2/0.35 1.92 mV, 5/0.6 0.90 mV; cross-coupled PMOS 1/0.15
+* 1.42 mV, 4/0.5 0.57 mV; NMOS 1/0.15 0.20 mV, 1.5/0.3 0.18 mV.
 
 * tail
 xmt    tl   clkb vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair
+* input pair, 5/0.6: sigma(Vth) 10.89 mV um / sqrt(3 um2) = 6.3 mV each
 xm1    dp   inp  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.6
 +      ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2    dn   inn  tl   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.6
 +      ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cross-coupled pair, sp rises when inp is above inn
+* cross-coupled pair, sp rises when inp is above inn; PMOS 4/0.5 for
+* matching, NMOS 1.5/0.3 adds little
 xm3    sn   sp   dp   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4    sp   sn   dn   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
