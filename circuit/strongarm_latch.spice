@@ -21,8 +21,8 @@ xmcp   clkb clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15
 * The inputs sit at vcm (0.6 V), where the autozero switches of the preamp
 * leave them, which gives a standard-Vt PMOS little overdrive at 1.62 V, -20 C,
 * so the input pair is low-Vt. The latch's offset is not stored: it reaches the
-* preamp input divided by the preamp gain (about 9.8), so its devices are sized
-* for matching. By-source runs at typical, referred to the preamp input:
+* preamp input divided by the gain to the latch inputs (about 9.9 at typical),
+* so its devices are sized for matching. By-source runs at typical, referred to the preamp input:
 * input pair 2/0.35 1.92 mV, 5/0.6 0.90 mV; cross-coupled PMOS 1/0.15
 * 1.42 mV, 4/0.5 0.57 mV; NMOS 1/0.15 0.20 mV, 1.5/0.3 0.18 mV.
 

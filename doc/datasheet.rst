@@ -149,8 +149,10 @@ following table.
      - Circuit
    * - 1 to 6
      - SAMPLE
-     - Bottom plates track the inputs, top plates held at Vcm. The last code
-       is registered at the start of period 1.
+     - Bottom plates track the inputs, top plates held at Vcm and shorted.
+       The last code is registered at the start of period 1. autozero is
+       high in periods 1 to 5, and the coupling capacitors store the
+       preamp's offset against Vcm.
    * - 7 to 14
      - BIT
      - At the start of period 7 the top switch opens, then the input
@@ -164,7 +166,50 @@ following table.
      - LAST
      - D10, and at its end the code is valid and sampling starts again.
 
-7. Typical curves
+The controller also holds autozero high while in reset, so the offset is
+stored before the first decision after power-up, and the first code is
+valid. No amplifier of the converter has feedback and no block biases
+itself. The preamp's current is set by a diode-connected low-Vt PMOS on a
+poly resistor to ground, the one solution of I = (vdd - Vsg(I)) / Rb, since
+Vsg rises with I, so the converter needs no start-up circuit and has no
+stability figure.
+
+7. Comparator offset
+====================
+
+The comparator stores the preamp's offset in every conversion, on a 75 fF
+finger capacitor between each preamp output and the latch, while the top
+switch shorts the inputs. What remains is the latch's offset divided by the
+gain to its inputs, about 9.9 at typical. Its parts at typical, each device
+moved by one sigma of the kit's matching constant, are given in the
+following table (``make offset-sources``, out folder build/runs/src_after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Part
+     - Offset sigma (mV)
+   * - Latch input pair, low-Vt PMOS 5/0.6 um
+     - 0.897
+   * - Latch cross-coupled PMOS 4/0.5 um
+     - 0.570
+   * - Latch cross-coupled NMOS 1.5/0.3 um
+     - 0.178
+   * - Autozero switches, top switch, preamp and the rest of the latch
+     - 0.020
+   * - Root-sum-square
+     - 1.077
+
+100 draws at typical (seeds 1 to 100, out folder build/runs/pooled_after)
+gave a mean of +0.14 mV and a sigma of 0.92 mV, none beyond 2.5 LSB. The
+mean and 3 sigma over 30 draws at each corner are in section 5. A column
+whose eight levels convert within 2 LSB is counted as good. Over 10,000
+model columns, each with its own offset drawn from its corner's mean and
+sigma and its own units, the share of good columns is given in section 5
+(``make column-yield``).
+
+8. Typical curves
 =================
 
 The Vref energy per conversion at the three corners is shown in the

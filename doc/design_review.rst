@@ -5,7 +5,8 @@ Design review
 The plan of the converter was reviewed before design by reading and
 arithmetic, with no circuit simulated. A second reading of the plan and the
 specification added R1 and R2, and a reading of the plan for the layout, the
-model and the logic added LR1 to LR5. Each fault is listed in the following table
+model and the logic added LR1 to LR5, and a reading of the plan for the
+comparator's offset added CR1 to CR5. Each fault is listed in the following table
 with its failing case, its severity, the fix and the test or run that covers
 it.
 
@@ -184,3 +185,65 @@ it.
        edge. The bridges take the flow's slow-corner delay.
      - Rows flow_setup and flow_hold of the flow bench, and convert with
        the bridges at the flow's slow-corner delay (2.48 ns).
+   * - CR1
+     - The plan's 1.6 mV for the preamp alone came from a low-reading set of
+       seeds. By the kit's constant the 40/0.75 um pair alone gives 2.8 mV,
+       and sizing down to a sigma of 1.56 mV needs 0.5 pF or more on each
+       top plate, which fails dac_weight.
+     - serious
+     - Offset storage on coupling capacitors between preamp and latch while
+       the top switch shorts the inputs, in every conversion, and a latch
+       sized for matching (design notes, entries 34 and 35). The input
+       capacitance is preamp_ac's figure at the worst corner, held at
+       240 fF.
+     - Rows comparator_offset_3sigma and its stretch row at every corner,
+       preamp_input_cap and dac_weight at every corner, comparator_memory
+       and comparator_hold at every corner, and the offset by source in the
+       design notes (entry 33).
+   * - CR2
+     - The sign-off command's 3sigma figure is mean - 3 sigma and mean + 3
+       sigma, 30 draws leave sigma 13 % uncertain, and a samples row without
+       corners runs at typical alone.
+     - serious
+     - The row holds |mean| + 3 sigma within 5.86 mV and lists the three
+       corners, and the design aims at about 5 mV.
+     - Row comparator_offset_3sigma, read by ``signoff validate``, at its
+       three corners (worst 4.47 mV at ff_1v98_85c, entry 36).
+   * - CR3
+     - preamp_ac reads the tail's vdsat by device name and comparator_noise
+       reads the loads' resistor noise by name, so both fail once extracted
+       devices are renumbered. The noise bench held a typed-in copy of the
+       latch's front end.
+     - serious
+     - The noise bench takes the latch's front end from strongarm_latch
+       itself, through its hierarchical nodes. The device probes are
+       rewritten on nets with the drawn comparator (section 10.2 of the
+       plan), before its layout keys go in, which is when they would fail.
+     - comparator_noise at every corner on the resized latch. The probes'
+       test is preamp_ac, comparator_noise and model at every corner with
+       the layout keys set, which is not run yet.
+   * - CR4
+     - Five whole-circuit mismatch draws are met by the old comparator too,
+       so they cannot show the offset goal, and they cost 18 core-minutes of
+       CI.
+     - moderate
+     - levels_mismatch with 3 draws checks that the converter works under
+       mismatch. The column yield comes from the model over 10,000 columns.
+     - Row levels_mismatch, and ``make column-yield`` (entry 37).
+   * - CR5
+     - Three sets of 30 consecutive seeds gave 3.64, 2.05 and 2.24 mV, so a
+       by-source table cannot be checked against one set of 30.
+     - moderate
+     - The table is built from the kit's per-device constants and checked
+       against a pooled run of 100 draws at typical.
+     - The by-source table and the pooled runs before and after, design
+       notes entry 33.
+
+A further fault was found while the smallest switch drivers were tested
+(design notes, entry 32). Code 11 after code 01 is not read as Vcm: at tt
+and ss the driver stays at ground, and at ff its Vcm and ground legs conduct
+together for 0.86 ns. The controller never drives code 11, which its bench
+checks in every state (row controller_bench), so the converter is not
+affected and the driver was not changed. A driver that decoded 11 from
+either side would need a pull-down of the ground gate on up, which has not
+been tried.

@@ -23,11 +23,13 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 | top_switch | circuit/top_switch.spice | Holds and shorts the top plates at Vcm while sampling |
 | switch_driver | circuit/switch_driver.spice | Vref, Vcm or ground on a group's bottom plates, interlocked, legs sized by group |
 | cdac_array | circuit/cdac_array.spice, layout/cdac_array.tcl | 2 x 256 units with 100 dummies, typed out by circuit/cdac_array_gen.py and drawn in Magic |
-| preamp | circuit/preamp.spice | PMOS low-Vt pair with res_high_po loads and a resistor-ratio bias |
+| preamp | circuit/preamp.spice | PMOS low-Vt pair with res_high_po loads, a resistor-ratio bias, and its offset stored on finger capacitors toward the latch in every conversion |
 | strongarm_latch | circuit/strongarm_latch.spice | PMOS-input StrongARM with an SR latch |
 | buffer, clock_gate | circuit/buffer.spice, circuit/clock_gate.spice | Control buffers and the latch clock (clk and compare) |
 | smp_top, smp, smp_drv | circuit/smp_top.spice, circuit/smp.spice, circuit/smp_drv.spice | Break-before-make sample phases |
 | sar_ctrl | rtl/sar_ctrl.sv | Controller, registers on the falling clock edge |
+
+No amplifier in the converter has feedback, and no block biases itself. The preamp is an open-loop differential pair with resistor loads, and the StrongARM latch regenerates only while the clock is high and is reset in every low half. The preamp's bias is a diode-connected low-Vt PMOS on a poly resistor to ground: its current is the one solution of I = (vdd - Vsg(I)) / Rb, because Vsg rises with I while the right-hand side falls, so there is no second, zero-current state to leave and no loop to keep stable. No stability or start-up row applies, and none is held. The offset storage needs no start-up either: the controller holds autozero high while in reset and in periods 1 to 5 of every conversion, so from power-up the coupling capacitors store the offset before the first decision, which comes 1.5 periods after autozero ends.
 
 ## 2 Results
 
@@ -79,6 +81,13 @@ Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives again
 
 ## 3 Use
 
+On a fresh machine, with the tools of the last paragraph of this section on PATH and the kit under PDK_ROOT, two commands from the root of a clone do all the set-up:
+
+```
+make typ        # installs the Python packages on its first run, then one whole-circuit run at typical
+bash .ci/run    # installs what CI uses, builds from source and runs the tests (make test)
+```
+
 The following commands are the usual ones.
 
 | Command | What it does |
@@ -91,6 +100,9 @@ The following commands are the usual ones.
 | `make png` | Draws the array and remakes doc/cdac_array.png |
 | `make crossings` | Each block's shortest bench and convert at the crossing corners of sweep/crossings.toml, recorded in build/crossings whether they pass or fail |
 | `make mc-convert` | convert at typical with three mismatch draws, recorded in build/mc_convert |
+| `make driver-overlap` | Break-before-make of the group 0 and LSB-down drivers at each corner, recorded in build/driver_overlap |
+| `make offset-sources` | The comparator offset by device at typical, each device moved by one sigma of the kit's matching constant, into build/offset_sources |
+| `make column-yield` | The comparator offset over 30 mismatch draws at each corner, then the model over 10,000 columns with that offset and their own units, recorded in build/column_yield/yield.md whether it passes or fails |
 | `make model` | The model bench at typical: DNL, INL and SNDR over 200 mismatch draws |
 | `make sweep-linearity` | The model at all three corners, recorded with plots in build/sweep_linearity whether it passes or fails |
 | `make controller` | The controller's self-checking bench and reset test in Icarus |
@@ -98,7 +110,7 @@ The following commands are the usual ones.
 | `make datasheet` | Fresh runs into build/datasheet, then the datasheet's table and curves in doc/ by doc/datasheet_gen.py |
 | `make test` | The test command of CI: build from source, pytest, `signoff run` on each configuration side by side, then the open items |
 
-The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, Magic and Netgen for the array, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. `make png` needs KLayout's Python module ($PYTHON_EXE). `.ci/run` installs the Python and Debian packages and runs `make test`.
+The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, Magic and Netgen for the array, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under PDK_ROOT. `make png` needs KLayout's Python module ($PYTHON_EXE). `make` installs the Python packages of requirements.txt on its first run, and `.ci/run` installs them and the Debian packages and runs `make test`.
 
 `python3 -m cercapsar.energy_parts` and `python3 -m cercapsar.array_energy` split the Vref energy per conversion into its parts (design notes, entries 18 and 21).
 
