@@ -16,10 +16,10 @@ CROSSINGS        := ff_1v62_85c ss_1v62_m20c_rclow ff_1v98_85c_rchigh
 CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
-.PHONY: all python rtl netlists draw extract layout pex png flow typ corners mc mc-convert crossings \
+.PHONY: all python rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
         driver-overlap offset-sources model sweep-linearity column-yield datasheet test pytest signoff clean
 
-all: python rtl netlists draw extract
+all: python rtl netlists draw
 
 # The Python packages of requirements.txt, installed on the first run and
 # again when the list changes.
@@ -54,15 +54,11 @@ draw:
 		</dev/null >draw.log 2>&1
 	@test -s build/layout/cdac_array.gds || { tail -5 build/layout/draw.log; exit 1; }
 
-# The array's extracted netlist, which the whole-circuit benches then take in
-# place of its schematic
-extract: draw
-	signoff extract signoff/cdac_array.toml cdac_array
-
 layout: draw
 	signoff run signoff/cdac_array.toml --only drc,lvs
 
 pex: all
+	signoff extract signoff/cdac_array.toml cdac_array
 	signoff sim $(CONFIG) convert --corner tt_1v80_27c
 
 png: draw
@@ -144,6 +140,8 @@ DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases 
                      preamp_ac preamp_recovery comparator_noise comparator_offset comparator_memory
 
 datasheet: column-yield
+	@mkdir -p build/datasheet
+	git rev-parse --short HEAD > build/datasheet/commit
 	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--samples 0 --out build/datasheet/cercapsar -j $(JOBS)
 	signoff sim $(CONFIG) unit_cap --corner tt_1v80_27c \

@@ -53,23 +53,20 @@ def figures(offsets):
     }
 
 
-def main():
-    try:
-        folder, header, netlist = blocks.run_paths(os.environ)
-        folder = Path(folder)
-        text = blocks.compose(BENCH, header, netlist)
+def bench(environment):
+    folder, header, netlist = blocks.run_paths(environment)
+    folder = Path(folder)
+    text = blocks.compose(BENCH, header, netlist)
 
-        offsets = {}
-        for name, (vneg, decision) in CASES.items():
-            found = blocks.simulate(case_deck(text, vneg, decision), folder, name)
-            offsets[name] = blocks.need(found, "offset_mv", name) * 1e-3
-        values = figures(offsets)
-    except (ModelError, OSError) as error:
-        print(f"comparator_memory: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    offsets = {}
+    for name, (vneg, decision) in CASES.items():
+        found = blocks.simulate(case_deck(text, vneg, decision), folder, name)
+        offsets[name] = blocks.need(found, "offset_mv", name) * 1e-3
+    return figures(offsets)
+
+
+def main():
+    return blocks.report("comparator_memory", lambda: bench(os.environ))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ import argparse
 import csv
 import datetime
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,7 +14,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -49,8 +47,8 @@ ROWS = (
     ("comparator_memory",  "Threshold after a high against a low decision", "mV",  "schematic",       "-0.586 to 0.586", "{:+.3f}"),
     ("comparator_hold",    "Threshold at the last against the second decision", "mV", "schematic",    "-0.586 to 0.586", "{:+.3f}"),
     ("unit_mismatch",      "Unit capacitor mismatch, sigma of 30 draws",    "%",   "kit model",       "0.3 max",      "{:.3f}"),
-    ("dnl",                "Worst |DNL| over 200 mismatch draws",           "LSB", "model",           "0.7 max",      "{:.3f}"),
-    ("inl",                "Worst |INL| over 200 mismatch draws",           "LSB", "model",           "1 max",        "{:.3f}"),
+    ("dnl",                "Worst \\|DNL\\| over 200 mismatch draws",           "LSB", "model",           "0.7 max",      "{:.3f}"),
+    ("inl",                "Worst \\|INL\\| over 200 mismatch draws",           "LSB", "model",           "1 max",        "{:.3f}"),
     ("sndr",               "Worst SNDR, 311.13 kHz, 1.19 V peak",           "dB",  "model",           "56 min",       "{:.2f}"),
     ("model_agreement",    "Mean code error, model against transistors",    "LSB", "model, extracted array", "1 max", "{:.2f}"),
     ("model_worst_gap",    "Worst code difference, model and transistors",  "LSB", "model, extracted array", "1 max", "{:.0f}"),
@@ -112,11 +110,11 @@ def characteristics(values, columns):
     for row, parameter, unit, netlist, limit, text in ROWS:
         name = f"{parameter} ({unit})" if unit else parameter
         rows.append([name, netlist, limit] + [cell(values, row, corner, text) for corner in CORNERS])
-    rows.append(["Comparator offset after autozero, mean and 3 sigma of 30 draws (mV)", "schematic",
-                 "5.86 max (stretch 4.69)"] + [offset_cell(values, corner) for corner in CORNERS])
+    rows.append(["Comparator offset after autozero, mean +/- 3 sigma of 30 draws (mV)", "schematic",
+                 "\\|mean\\| + 3 sigma 5.86 max (stretch 4.69)"] + [offset_cell(values, corner) for corner in CORNERS])
     draws = values.get("levels_mismatch", {}).get("tt_1v80_27c")
     rows.append(["Eight levels, worst code error in each of 3 mismatch draws (LSB)", "extracted array",
-                 "2 max", " ".join(f"{value:.0f}" for value in draws) if draws else "", "", ""])
+                 "2 max", ", ".join(f"{value:.0f}" for value in draws) if draws else "", "", ""])
     rows.append(["Column yield, 10,000 model columns (%)", "model", "reported"]
                 + [columns.get(corner, "") for corner in CORNERS])
     return rst_table(["Parameter", "Netlist", "Limit"] + list(CORNERS), rows, (34, 14, 11, 11, 11, 11))
@@ -193,8 +191,10 @@ def main(argv):
                          runs / "levels_mismatch/spec/values.csv", args.column_yield / "offset/spec/values.csv",
                          runs / "cdac_array/spec/values.csv", runs / "model/spec/values.csv")
     columns = read_yield(args.column_yield / "yield.csv")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
+    stamp = runs / "commit"
+    if not stamp.is_file():
+        raise SystemExit(f"datasheet_gen: no record {stamp} of the commit that the runs were made on")
+    commit = stamp.read_text().strip()
     today = datetime.date.today().isoformat()
 
     doc = ROOT / "doc"

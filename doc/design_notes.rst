@@ -1191,3 +1191,349 @@ ngspice read the lone gnd as node 0, so every ground-leg figure failed to
 evaluate. The leg is now keyed ground. Not covered here are the extracted
 array, mismatch, the crossing corners, groups 1 to 7 and the N-side
 LSB-down driver, which is the same cell on its own buffer.
+
+33. Comparator offset by source
+===============================
+
+The untrimmed offset was 3.25 mV sigma at typical over 100 draws, and 6 of
+the 100 draws lay beyond the 2.5 LSB (5.86 mV) at which a level at a code
+centre still converts within 2 LSB. The tool cercapsar/offset_sources.py
+(``make offset-sources``) splits the offset into the parts of the
+comparator. It moves one device at a time by one sigma of the kit's own
+matching constant, with every other device at nominal, and runs the offset
+bench again at typical. A threshold is moved by a source in series with the
+gate, which is what the kit's delvto does. Sigma is the constant over
+sqrt(W L): 10.89 mV um for pfet_01v8_lvt, 5.856 for pfet_01v8, 3.356 for
+nfet_01v8 and 5.456 for nfet_01v8_lvt, and 2.06 % um for res_high_po (the
+``sw_mm_`` constants of the kit's continuous models_global.spice, the same that
+its Monte Carlo draws use). The finger capacitors take 2.83 % um over the
+root of twice their area. Each part's figure is the root-sum-square of its
+devices' shifts, referred to the preamp input.
+
+Before the offset work the tool was run on the comparator of commit 3f9bae0
+(the preamp pair 40/0.75 um, the latch pair 2/0.35 um, cross-coupled PMOS
+and NMOS 1/0.15 um, no offset storage), in a worktree of that commit with
+the tool copied in (out folder build/runs/src_before, 2026-12-25). After it,
+the tool ran on this tree (``OFFSET_CELLS="preamp strongarm_latch
+top_switch"``, out folder build/runs/src_after). Both are at tt_1v80_27c on
+the schematic. The pooled runs are ``signoff sim signoff/cercapsar.toml
+comparator_offset --corner tt_1v80_27c --samples 100``, seeds 1 to 100, on
+the same two trees (out folders build/runs/pooled_before and
+build/runs/pooled_after). The results are given in the following table, in
+mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Preamp input pair
+     - 2.813
+     - 0.005
+   * - Preamp loads
+     - 0.137
+     - 0.000
+   * - Preamp sinks
+     - 0.369
+     - 0.000
+   * - Preamp tail and bias
+     - 0.000
+     - 0.000
+   * - Latch input pair
+     - 1.596
+     - 0.897
+   * - Latch cross-coupled PMOS
+     - 1.245
+     - 0.570
+   * - Latch cross-coupled NMOS
+     - 0.177
+     - 0.178
+   * - Latch, rest
+     - 0.036
+     - 0.016
+   * - Autozero switches
+     - none
+     - 0.010
+   * - Top switch
+     - not run
+     - 0.005
+   * - Coupling capacitors
+     - none
+     - 0.000
+   * - Root-sum-square
+     - 3.493
+     - 1.077
+   * - Pooled run, 100 draws, mean and sigma
+     - -0.27, 3.25
+     - +0.14, 0.92
+   * - Pooled run, draws beyond 5.86 mV
+     - 6
+     - 0
+
+The table reads 7 % above the pooled sigma before and 18 % above it after.
+Over 100 draws the sample sigma is uncertain by about 7 %, so the figure
+after lies just outside its range, and the cause was not found: the tool
+takes each device's sensitivity from one step of +1 sigma, and it was not
+run with the step reversed or halved. The tail and bias devices move both
+sides alike and give nothing to the offset. Before the work the preamp's
+input pair gave 65 % of the variance and the latch 34 %. After it the
+latch gives all but a few microvolts.
+
+34. Offset storage on the coupling capacitors
+=============================================
+
+Sizing alone could not meet the offset rows. By the kit's constant a low-Vt
+pair gives 15.4 mV um over sqrt(W L), and the pair's input capacitance must
+stay at 240 fF or less on each top plate, where a pair of about 30 um2 sits
+(an earlier cut of 0.62 to 0.74 pF failed dac_weight). Within that the pair
+alone stays near 2.8 mV. Offset storage at the preamp's output takes the
+pair, loads and sinks out of the offset in every conversion, and leaves
+the latch, whose share is divided by the preamp gain.
+
+Each preamp output now drives the latch through a metal 1 and 2 finger
+capacitor (cap_vpp_11p5x11p7_m1m2_noshield, 75 fF), and the latch side of
+each is held at Vcm by an NMOS switch (0.42/0.5 um, standard-Vt for low
+leakage) while autozero is high. The controller drives autozero in periods 1
+to 5 and in reset, so it ends one period before sampling does. While it is
+high the top switch shorts both top plates to Vcm, so the preamp's inputs
+are equal and each capacitor stores its drain's offset against Vcm. When it
+falls the latch side floats at Vcm, and then carries the amplified residue
+alone. The order is autozero off, then top switch open, then input switches
+open, then the bottom plates to Vcm. The phases bench prints the gap from
+autozero falling at the preamp to the top switch opening as zero_gap_ns.
+
+The offset bench now runs the sampling phase before each search: for 50 ns
+the top switch shorts the inputs and autozero, through the buffer cell that
+drives it in the converter, ends at 25 ns, and the search takes the
+threshold at the latch edge named by decision after the earlier decisions on
+a residue vneg. The threshold after a high decision against after a low one
+(memory_mv), and at the twelfth decision against the second (hold_mv, the
+last decision of a conversion comes 11.5 periods after autozero ends), are
+printed by the comparator_memory bench, with a row each of 0.25 LSB.
+
+The storage costs no static current. The latch grew for matching (entry
+35), and its current in the offset bench rose from 0.68 to 1.30 uA at
+typical (comparator_current_ua of the two pooled runs).
+
+35. Latch sized for matching
+============================
+
+With the preamp's share stored, the offset was the latch's, divided by the
+gain from the preamp input to the latch inputs, about 9.9. With the latch of commit 3f9bae0 the tool gave
+2.39 mV (input pair 1.92, cross-coupled PMOS 1.42, NMOS 0.20 mV; out folder
+build/runs/src_oos1 of an earlier session). The input pair's share is higher
+than before because the coupling capacitors divide the preamp's output
+against the latch's input capacitance: the gain to the latch inputs is 9.9
+at typical against 12.4 at the drains (gp, gd and coupling 0.80 that the
+comparator_noise run of the datasheet prints, entry 36). The latch was then sized in three steps,
+with the input pair and the cross-coupled PMOS larger each time: 3/0.5 and
+2/0.3 um gave 1.59 mV, 4/0.5 and 3/0.4 um gave 1.32 mV, and 5/0.6 and
+4/0.5 um with the NMOS at 1.5/0.3 um gave 1.08 mV, the tree's sizes (out
+folders build/runs/src_latA, src_latB and src_latC of that session, latch
+only). The run folders of that session were lost when its machine was
+restarted, and the last step was made again for entry 33. Larger devices
+load the preamp's output through the coupling capacitors and slow the latch,
+which the rows below hold.
+
+36. The comparator at the three corners
+=======================================
+
+The comparator's rows and its part of the converter's rows after the
+offset work are given in the following table. They come from ``make
+datasheet`` on commit 7eb1e7a (2026-12-25, out folder build/datasheet), with
+the array extracted wherever the whole circuit runs. The offset is the
+mean and sigma over 30 draws (seeds 1 to 30) at each corner, from the
+``make column-yield`` that the datasheet runs first (out folder
+build/column_yield/offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Offset, mean and sigma (mV)
+     - reported
+     - +0.31, 0.97
+     - +0.18, 1.00
+     - +0.63, 1.28
+   * - Offset, \|mean\| + 3 sigma (mV)
+     - 5.86 (stretch 4.69)
+     - 3.21
+     - 3.16
+     - 4.47
+   * - Preamp input capacitance (fF)
+     - 240
+     - 89.1
+     - 78.5
+     - 101.8
+   * - Preamp gain (dB)
+     - 18.06
+     - 19.83
+     - 18.98
+     - 19.19
+   * - Preamp bandwidth (MHz)
+     - 30
+     - 51.6
+     - 40.9
+     - 68.4
+   * - Preamp tail margin (V)
+     - 0
+     - 0.38
+     - 0.16
+     - 0.61
+   * - Preamp current (uA)
+     - 60
+     - 23.2
+     - 15.7
+     - 32.6
+   * - Preamp overload recovery (LSB)
+     - 0.25
+     - 0.0007
+     - 0.0042
+     - 0.0026
+   * - Latch delay for 0.5 LSB (ns)
+     - 10
+     - 1.69
+     - 4.79
+     - 1.00
+   * - Comparator noise (mV rms)
+     - 0.6
+     - 0.209
+     - 0.186
+     - 0.251
+   * - Threshold after a high against a low decision (mV)
+     - 0.586
+     - +0.005
+     - +0.005
+     - +0.019
+   * - Threshold at the twelfth against the second decision (mV)
+     - 0.586
+     - -0.005
+     - +0.001
+     - +0.003
+   * - Autozero off to top switch open (ns)
+     - reported
+     - 100.1
+     - 100.1
+     - 100.1
+   * - Top switch open to input switches open (ns)
+     - reported
+     - 1.68
+     - 3.05
+     - 2.10
+   * - Worst group weight error, dac_weight (%)
+     - 2
+     - -0.75
+     - -0.54
+     - +0.91
+   * - Supply, Vref and Vcm current (uA)
+     - 250 at tt
+     - 27.6
+     - 19.6
+     - 41.7
+   * - Eight levels, worst code error (LSB)
+     - 2
+     - 0
+     - 0
+     - 0
+
+Every row is met at every corner, and the offset meets its stretch row at
+every corner too. The offset search steps in 7.3 uV at its finest, so the
+memory and hold figures stand for no measurable shift. The larger latch is
+slower: its delay at ss went from 1.05 to 4.79 ns, against 10 ns, and at
+typical from 0.56 to 1.69 ns. The supply current at typical went from 27.2
+to 27.6 uA, the latch's larger devices being charged in every decision. The
+preamp current is set by its bias alone and is unchanged.
+
+The whole converter was run at typical with three mismatch draws (seeds 1
+to 3, every device and unit drawing its own mismatch, out folder
+build/datasheet/levels_mismatch). The first draw converted the eight levels
+exactly. The second gave 151, 453 and 723 for 150, 452 and 722, and the third
+25, 151, 453, 723, 874 and 1000 for 24, 150, 452, 722, 873 and 999, the rest
+exact. The worst errors are 0, 1 and 1 LSB against the row's 2 LSB.
+
+37. Column yield
+================
+
+``make column-yield`` runs the offset bench over 30 draws at each corner,
+then the model over 10,000 columns at each corner (model/column_yield.py,
+sweep/column_yield.toml). Each column draws its offset from the normal
+distribution of its corner's mean and sigma, every unit of both arrays from
+the kit's unit mismatch, and the corner's comparator and kT/C noise in every
+decision. A column is good when its eight levels all convert within 2 LSB of
+their ideal codes. The offset alone column gives the normal share within 2.5
+LSB, the window of a code centre without mismatch or noise. The tests hold
+two known answers: zero offset with ideal units gives 100 %, and an offset
+sigma of 1 LSB gives the share that the normal distribution predicts. The
+results are given in the following table (the run of ``make datasheet`` on
+commit 7eb1e7a, out folder build/column_yield).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Offset mean and sigma (mV)
+     - +0.31, 0.97
+     - +0.18, 1.00
+     - +0.63, 1.28
+   * - Unit mismatch (%)
+     - 0.228
+     - 0.218
+     - 0.238
+   * - Comparator noise (mV rms)
+     - 0.209
+     - 0.186
+     - 0.251
+   * - Offset alone (%)
+     - 100.00
+     - 100.00
+     - 100.00
+   * - Good columns (%)
+     - 100.00
+     - 100.00
+     - 99.98
+   * - Worst code error (LSB)
+     - 2
+     - 2
+     - 3
+
+At ff two columns of 10,000 missed. Their offsets were +5.19 and +4.71 mV,
+3.6 and 3.2 sigma above the corner's mean, so every level came out 2 LSB high
+and level 722, where the units' mismatch added to it, 3 LSB high. With the offset of the plan (3.25 mV
+sigma) about one column in fifteen would have missed at a code centre.
+
+38. Failures met in the offset work
+===================================
+
+The offset bench runs the sampling phase and a 12-step search at every
+draw, so its time step sets the time of the offset rows. With a largest step
+of 0.02 ns a run took 52 s, and with 0.05 ns about 24 s, while no offset of
+the runs compared moved by more than 0.13 mV (0.06 LSB). The bench keeps
+0.05 ns.
+
+Once autozero opens, the latch side of each coupling capacitor has no DC
+path, and the operating point of preamp_ac and comparator_noise put it
+wherever the junction leakage of the autozero switch took it, far from Vcm,
+which moved the latch's input pair and its load on the
+preamp. Both benches now hold the latch side at Vcm through 1 Tohm, which
+stands for the level that autozero leaves and changes nothing above a few
+hertz. preamp_ac reads the gain at 100 kHz, above the corner that the off
+switches and the coupling capacitors set.
+
+The first rewrite of the noise bench selected its noise plots by number
+(noise4, noise5, noise8). A one-point noise run makes a spectrum plot but no
+integrated plot, so from the third run on the numbers were one lower than
+written, and the bench failed at every corner with no such plot named
+noise8. It now reads each figure from the plot that its run ends on.
+
+The model bench and the column-yield bench run the offset bench among their
+block runs, and their cell lists lacked the top switch and the buffer that
+the offset bench now uses, so each stopped with an unknown subcircuit. The
+lists now hold both cells.

@@ -205,7 +205,7 @@ it.
        sigma, 30 draws leave sigma 13 % uncertain, and a samples row without
        corners runs at typical alone.
      - serious
-     - The row holds |mean| + 3 sigma within 5.86 mV and lists the three
+     - The row holds \|mean\| + 3 sigma within 5.86 mV and lists the three
        corners, and the design aims at about 5 mV.
      - Row comparator_offset_3sigma, read by ``signoff validate``, at its
        three corners (worst 4.47 mV at ff_1v98_85c, entry 36).

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, linearity, sar
-from model.sar import ModelError
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -89,21 +88,18 @@ def record(folder, results):
     )
 
 
+def bench(environment):
+    folder, header, netlist = blocks.run_paths(environment)
+    fclk = blocks.corner_value(environment, "fclk")
+    parameters = blocks.corner_parameters(folder, header, netlist, environment)
+    results = run_model(parameters, fclk)
+    values = figures(parameters, results, fclk)
+    record(folder, results)
+    return values
+
+
 def main():
-    environment = os.environ
-    try:
-        folder, header, netlist = blocks.run_paths(environment)
-        fclk = blocks.corner_value(environment, "fclk")
-        parameters = blocks.corner_parameters(folder, header, netlist, environment)
-        results = run_model(parameters, fclk)
-        values = figures(parameters, results, fclk)
-        record(folder, results)
-    except (ModelError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return blocks.report("model", lambda: bench(os.environ))
 
 
 if __name__ == "__main__":

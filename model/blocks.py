@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -253,3 +254,15 @@ def corner_parameters(folder, header, netlist, environment):
     for name, deck in start_blocks(folder, header, netlist):
         results[name] = simulate(deck, folder, name)
     return parameters_from_runs(folder, results, netlist, environment)
+
+
+def report(source, compute):
+    """Prints the figures that compute returns as name = value; 1 on a failure."""
+    try:
+        values = compute()
+    except (ModelError, OSError) as error:
+        print(f"{source}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

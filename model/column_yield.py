@@ -233,14 +233,7 @@ def table(out, corners):
 
 def main(argv):
     if len(argv) == 2 and argv[1] == "bench":
-        try:
-            values = bench(os.environ)
-        except (ModelError, OSError) as error:
-            print(f"column_yield: {error}", file=sys.stderr)
-            return 1
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-        return 0
+        return blocks.report("column_yield", lambda: bench(os.environ))
     if len(argv) >= 4 and argv[1] == "table":
         return table(argv[2], argv[3:])
     print("usage: python3 -m model.column_yield bench | table OUT CORNER...", file=sys.stderr)

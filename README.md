@@ -33,41 +33,49 @@ No amplifier in the converter has feedback, and no block biases itself. The prea
 
 ## 2 Results
 
-The figures in the following table were made by the CI run of 2026-12-25 on a clean clone of commit 85388e5 (`bash .ci/run`, which runs `signoff run` on signoff/cercapsar.toml and signoff/cdac_array.toml side by side), from the spec/values.csv of each configuration and the flow bench's log. Both configurations ended in SIGNOFF PASS. Later runs on clean clones of commits a6bd023 and 9857358, which change only how the model benches check their run folder and read the array netlist, gave the same verdicts in 10 min 22 s and 11 min 25 s.
+The figures in the following table were made by `make datasheet` on commit 7eb1e7a (2026-12-25, out folder build/datasheet, and build/column_yield for the offset draws and the column yield), the controller's figures by the CI run named below. The whole-circuit benches ran on the extracted array.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
 | Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array |
+| Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 0, 1, 1 | | | extracted array |
 | Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.446 | 1.674 | 1.266 | extracted array |
-| Supply, Vref and Vcm current (uA) | 250 at tt | 27.2 | | | extracted array |
-| Vref charge delivered as sampling starts (fC) | 10 | 0.78 | 0.75 | 0.64 | extracted array |
-| Worst group weight error, dac_steps (%) | 2 | -0.67 | -0.47 | +0.98 | extracted array |
-| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.993 | 0.995 | 1.000 | extracted array |
-| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0011 | 0.0010 | extracted array |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.476 | 1.704 | 1.294 | extracted array |
+| Supply, Vref and Vcm current (uA) | 250 at tt | 27.6 | | | extracted array |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.78 | 0.74 | 0.77 | extracted array |
+| Worst group weight error, dac_steps (%) | 2 | -0.75 | -0.54 | +0.91 | extracted array |
+| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.992 | 0.994 | 0.999 | extracted array |
+| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0010 | 0.0008 | extracted array |
 | Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array |
 | Array group weight error, worst share of its bound | 1 | 0.39 | 0.32 | 0.47 | extracted array alone |
 | Shortest gap between the sample phases (ns) | 1 | 1.68 | 2.30 | 1.39 | schematic |
 | Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.21 | 0.02 | schematic |
-| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.18 | 0.17 | 0.22 | schematic |
-| Comparator offset, untrimmed, 30 draws (mV) | reported | mean -0.02, sigma 3.64 | | | schematic |
+| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.21 | 0.19 | 0.25 | schematic |
+| Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.31, 0.97 | +0.18, 1.00 | +0.63, 1.28 | schematic |
+| Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 3.21 | 3.16 | 4.47 | schematic |
+| Threshold after a high against a low decision (mV) | 0.586 | +0.005 | +0.005 | +0.019 | schematic |
+| Threshold at the twelfth against the second decision (mV) | 0.586 | -0.005 | +0.001 | +0.003 | schematic |
 | Unit capacitor mismatch, 30 draws (sigma, %) | 0.3 | 0.22 | | | kit model |
-| Preamp gain (dB) | 18.06 | 21.1 | 20.2 | 20.7 | schematic |
-| Preamp bandwidth (MHz) | 30 | 61.5 | 49.8 | 80.5 | schematic |
-| Preamp tail margin (V) | 0 | 0.43 | 0.20 | 0.66 | schematic |
-| Preamp current (uA) | 60 | 23.3 | 15.8 | 32.6 | schematic |
-| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.002 | 0.004 | 0.003 | schematic |
-| Latch delay for 0.5 LSB (ns) | 10 | 0.56 | 1.05 | 0.39 | schematic |
+| Preamp gain at the latch inputs (dB) | 18.06 | 19.8 | 19.0 | 19.2 | schematic |
+| Preamp bandwidth (MHz) | 30 | 51.6 | 40.9 | 68.4 | schematic |
+| Preamp input capacitance, each top plate (fF) | 240 | 89.1 | 78.5 | 101.8 | schematic |
+| Preamp tail margin (V) | 0 | 0.38 | 0.16 | 0.61 | schematic |
+| Preamp current (uA) | 60 | 23.2 | 15.7 | 32.6 | schematic |
+| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.0007 | 0.0042 | 0.0026 | schematic |
+| Latch delay for 0.5 LSB (ns) | 10 | 1.69 | 4.79 | 1.00 | schematic |
 | Worst \|DNL\| over 200 mismatch draws (LSB) | 0.7 | 0.175 | 0.159 | 0.201 | model |
 | Worst \|INL\| over 200 mismatch draws (LSB) | 1 | 0.333 | 0.294 | 0.382 | model |
-| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.64 | 60.77 | 60.36 | model |
+| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.54 | 60.72 | 60.27 | model |
 | Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
 | Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
-| Controller bench failures, of 866,665 checks | 0 | 0 | | | RTL, Icarus |
+| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 99.98 | model |
+| Controller bench failures, of @CHECKS@ checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
-| Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.52, 0.12 | | | OpenROAD, worst of slow and fast |
+| Controller route violations, setup and hold slack (ns) | 0, 0, 0 | @FLOW@ | | | OpenROAD, worst of slow and fast |
 
-The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18 and 21). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
+The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB. The three mismatch draws of the whole converter gave the eight levels exactly, then 151, 453 and 723 for 150, 452 and 722, then 25, 151, 453, 723, 874 and 1000 for 24, 150, 452, 722, 873 and 999. Over 10,000 model columns with the measured offset and their own units, every column at tt and ss and all but two at ff convert the eight levels within 2 LSB (`make column-yield`). The supply current at typical rose from 27.2 to 27.6 uA with the larger latch.
+
+The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18, 21 and 31, the last with the estimated routes between the blocks, which added 0.03 pJ at typical). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
 The layout of the array is shown in the following picture, made by `make png` from the drawn GDS.
 
@@ -116,8 +124,8 @@ The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, 
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
-signoff/pending, which CI prints, is empty: every row of the specification has its bench and is met at every corner it is held at, and every part is built. The stretch energy of 1.5 pJ is missed at ss (1.674 pJ), which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
+signoff/pending, which CI prints, is empty: every row of the specification has its bench and is met at every corner it is held at, and every part is built. The stretch energy of 1.5 pJ is missed at ss (1.704 pJ), which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
