@@ -83,7 +83,7 @@ The layout of the array is shown in the following picture, made by `make png` fr
 
 The controller takes 169 cells and 1977 um2 after the stock OpenROAD flow (sky130hd, 84 s). Its worst slack with a 5 % derate is 2.52 ns for setup and 0.45 ns for hold at the slow corner, and 4.15 ns and 0.12 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slow-corner clock-to-output delay of 2.48 ns is the delay of the controller's bridges in the whole-circuit benches.
 
-One whole-circuit run of nine conversions on one core takes 3 min 40 s with the extracted array and 3 min 34 s with the bare schematic array (`signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1`, and the same with `--schematic`, out folders build/runs/time2_extracted and build/runs/time2_schematic, 2026-12-25, the two side by side with nothing else running). The plan's budget is 5 minutes, with 4.5 minutes as the aim. The CI run named above took 10 min 17 s on 8 cores, package installation included.
+One whole-circuit run of nine conversions on one core took 4 min 54 s and 4 min 58 s with the extracted array, in two runs of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1` on commit 20c68b6 with nothing else running (the ngspice part of each run, out folders build/runs/time3_extracted and build/runs/time4_extracted, 2026-12-25). Before the offset storage and the routes it took 3 min 40 s, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the aim is missed and the budget is met by 2 s. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. @CI@
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
