@@ -69,9 +69,9 @@ The figures in the following table were made by `make datasheet` on commit 7eb1e
 | Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
 | Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
 | Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 99.98 | model |
-| Controller bench failures, of @CHECKS@ checks | 0 | 0 | | | RTL, Icarus |
+| Controller bench failures, of 899,958 checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
-| Controller route violations, setup and hold slack (ns) | 0, 0, 0 | @FLOW@ | | | OpenROAD, worst of slow and fast |
+| Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.59, 0.11 | | | OpenROAD, worst of slow and fast |
 
 The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB. The three mismatch draws of the whole converter gave the eight levels exactly, then 151, 453 and 723 for 150, 452 and 722, then 25, 151, 453, 723, 874 and 1000 for 24, 150, 452, 722, 873 and 999. Over 10,000 model columns with the measured offset and their own units, every column at tt and ss and all but two at ff convert the eight levels within 2 LSB (`make column-yield`). The supply current at typical rose from 27.2 to 27.6 uA with the larger latch.
 
@@ -81,9 +81,9 @@ The layout of the array is shown in the following picture, made by `make png` fr
 
 ![cdac_array layout](doc/cdac_array.png)
 
-The controller takes 169 cells and 1977 um2 after the stock OpenROAD flow (sky130hd, 84 s). Its worst slack with a 5 % derate is 2.52 ns for setup and 0.45 ns for hold at the slow corner, and 4.15 ns and 0.12 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slow-corner clock-to-output delay of 2.48 ns is the delay of the controller's bridges in the whole-circuit benches.
+The controller takes 169 cells and 2004 um2 after the stock OpenROAD flow (sky130hd, 78 s, in the CI run named above). Its worst slack with a 5 % derate is 2.59 ns for setup and 0.43 ns for hold at the slow corner, and 4.18 ns and 0.11 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slowest output at the slow corner, autozero, comes 2.41 ns after the clock, within the 2.48 ns that the controller's bridges take in the whole-circuit benches.
 
-One whole-circuit run of nine conversions on one core took 4 min 54 s and 4 min 58 s with the extracted array, in two runs of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1` on commit 20c68b6 with nothing else running (the ngspice part of each run, out folders build/runs/time3_extracted and build/runs/time4_extracted, 2026-12-25). Before the offset storage and the routes it took 3 min 40 s, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the aim is missed and the budget is met by 2 s. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. @CI@
+One whole-circuit run of nine conversions on one core took 4 min 54 s and 4 min 58 s with the extracted array, in two runs of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1` on commit 20c68b6 with nothing else running (the ngspice part of each run, out folders build/runs/time3_extracted and build/runs/time4_extracted, 2026-12-25). Before the offset storage and the routes it took 3 min 40 s, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the aim is missed and the budget is met by 2 s. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI run of commit 7e5456c on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25) took 16 min 42 s on 8 cores, package installation included, and both configurations ended in SIGNOFF PASS. Its figures equal those of the table to the last digit printed.
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
