@@ -59,7 +59,7 @@ layout: draw
 
 pex: all
 	signoff extract signoff/cdac_array.toml cdac_array
-	signoff sim $(CONFIG) convert --corner tt_1v80_27c
+	signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 0
 
 png: draw
 	$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/cdac_array.gds doc/cdac_array.png
@@ -76,10 +76,10 @@ flow:
 # ------------------------------------------------------------------------------
 
 typ: all
-	signoff sim $(CONFIG) convert --corner tt_1v80_27c
+	signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 0
 
 corners: all
-	signoff sim $(CONFIG) convert --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS)
+	signoff sim $(CONFIG) convert --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j $(JOBS)
 
 mc: all
 	signoff sim $(CONFIG) comparator_offset unit_cap --corner $(subst $(space),$(comma),$(CORNERS)) \
