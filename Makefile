@@ -47,12 +47,16 @@ circuit/cdac_array.spice: circuit/cdac_array_gen.py
 
 # Drawn every time, since it takes a second and a fault's copy may not keep
 # file times. Magic exits 0 after a script error, so the GDS is looked for.
-draw:
+LAYOUT_CELLS := cdac_array
+
+draw: $(addprefix draw-,$(LAYOUT_CELLS))
+
+draw-%:
 	@mkdir -p build/layout
-	rm -f build/layout/cdac_array.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_array.tcl \
-		</dev/null >draw.log 2>&1
-	@test -s build/layout/cdac_array.gds || { tail -5 build/layout/draw.log; exit 1; }
+	rm -f build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+		</dev/null >draw_$*.log 2>&1
+	@test -s build/layout/$*.gds || { tail -5 build/layout/draw_$*.log; exit 1; }
 
 layout: draw
 	signoff run signoff/cdac_array.toml --only drc,lvs
