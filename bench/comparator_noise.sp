@@ -55,6 +55,11 @@ cwiren outn   0      10f
 rholdp outp   vcm    1t
 rholdn outn   vcm    1t
 
+* load replica for the resistor noise check
+vrq    rqs    0      dc 0 ac 1
+crq    rqs    rq     1p
+xrq    rq     0      0      sky130_fd_pr__res_high_po w=0.35 l=130
+
 * stored differential, a probe only
 bstore stored 0      v = v(outp) - v(outn) - coupling*(v(xpre.drain_p) - v(xpre.drain_n))
 
@@ -124,29 +129,15 @@ let const.tint = tout - tclk
 * ------------------------------------------------------------------------------
 * Poly resistor noise
 * ------------------------------------------------------------------------------
-* Single-ended, so that the bias resistors show up. A resistor whose thermal
-* noise is zero at 1 kHz is counted, and the figure is then withheld.
+* A replica of the preamp's load on a noiseless capacitor. A resistor model
+* whose thermal noise is zero at 1 kHz is counted, and the figure is then
+* withheld. The replica stands in for the preamp's own resistors, which an
+* extracted netlist renumbers.
 
-noise v(xpre.drain_p) vbp dec 20 1e3 1e10 1
-setplot noise1
+noise v(rq) vrq lin 1 1e3 1e3
 let const.quiet = 0
-if onoise_r.xpre.xrlp.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
-end
-if onoise_r.xpre.xrln.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
-end
-if onoise_r.xpre.xrb1.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
-end
-if onoise_r.xpre.xrb2.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
-end
-if onoise_r.xpre.xrb3.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
-end
-if onoise_r.xpre.xrb4.rbody_thermal[0] <= 0
-  let const.quiet = const.quiet + 1
+if onoise_spectrum <= 0
+  let const.quiet = 1
 end
 
 * ------------------------------------------------------------------------------

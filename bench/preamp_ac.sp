@@ -47,10 +47,23 @@ cwiren outn   0      10f
 rholdp outp   vcm    1t
 rholdn outn   vcm    1t
 
+* ------------------------------------------------------------------------------
+* Tail replica
+* ------------------------------------------------------------------------------
+* The tail's own size at the tail's gate and drain voltages, on a supply of
+* its own, read for its saturation voltage. An extracted netlist renumbers
+* the preamp's devices, so the tail itself cannot be probed.
+
+vrep   vrep   0      {vdd-0.025}
+erg    rg     0      xdut.bias 0 1
+erd    rd     0      xdut.tail 0 1
+xrep   rd     rg     vrep   vrep   sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=24
++      ad=17.4  as=18.85 pd=126.96 ps=137.54
+
 .control
 op
 let vsd    = v(vdda) - v(xdut.tail)
-let vdsat  = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat  = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin = vsd - vdsat
 let vdcm   = (v(xdut.drain_p) + v(xdut.drain_n))/2
 echo "tail_margin_v = $&margin"
