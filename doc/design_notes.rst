@@ -1537,3 +1537,22 @@ The model bench and the column-yield bench run the offset bench among their
 block runs, and their cell lists lacked the top switch and the buffer that
 the offset bench now uses, so each stopped with an unknown subcircuit. The
 lists now hold both cells.
+
+39. Benches that probed devices by name
+=======================================
+
+Extracted devices are renumbered, so a bench that reads a device by its
+instance name fails at every corner once the cell has a layout key.
+preamp_ac read the tail's saturation voltage as a parameter of xmpt, and
+comparator_noise checked the thermal noise of each of the preamp's poly
+resistors by name. preamp_ac now places a replica of the tail (low-Vt PMOS
+120/4 um, 24 fingers) on a supply of its own, with its gate and drain
+following the tail's through unity-gain sources, and reads the replica's
+saturation voltage. At tt_1v80_27c the tail margin came out 0.382 V, as
+before. comparator_noise now runs a one-point noise analysis on a replica of
+the load (res_high_po 0.35 x 130 um on a 1 pF capacitor) and withholds its
+figure if that resistor is silent. The replica gave 46.5 nV per root hertz
+at 1 kHz at tt_1v80_27c, the 4kTR of 130 kohm, and the noise figure stayed
+at 0.209 mV. The benches still read the nets bias, tail, drain_p and
+drain_n of the preamp and dp, dn and sp of the latch, so the layouts must
+label those nets.
