@@ -399,6 +399,11 @@ foreach net [dict keys $riser_span] {
 # Tracks
 # ------------------------------------------------------------------------------
 
+# inner nets that the noise bench reaches, labelled so that extraction keeps
+# their names
+set probed_nets {dp dn sp sn}
+set labelled {}
+
 dict for {key span} $track_span {
     lassign $key channel net
     lassign $span x1 x2
@@ -407,6 +412,10 @@ dict for {key span} $track_span {
     if {$net eq "inp"} { set x1 [expr {-$edge_x}] }
     if {$net eq "inn"} { set x2 $edge_x }
     rect metal2 [expr {$x1 - $track_reach}] [expr {$y - $half}] [expr {$x2 + $track_reach}] [expr {$y + $half}]
+    if {$net in $probed_nets && $net ni $labelled} {
+        label $net c metal2
+        lappend labelled $net
+    }
 }
 
 # ------------------------------------------------------------------------------
