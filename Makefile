@@ -47,7 +47,7 @@ circuit/cdac_array.spice: circuit/cdac_array_gen.py
 
 # Drawn every time, since it takes a second and a fault's copy may not keep
 # file times. Magic exits 0 after a script error, so the GDS is looked for.
-LAYOUT_CELLS := cdac_array
+LAYOUT_CELLS := cdac_array strongarm_latch
 
 draw: $(addprefix draw-,$(LAYOUT_CELLS))
 
