@@ -47,7 +47,7 @@ circuit/cdac_array.spice: circuit/cdac_array_gen.py
 
 # Drawn every time, since it takes a second and a fault's copy may not keep
 # file times. Magic exits 0 after a script error, so the GDS is looked for.
-LAYOUT_CELLS := cdac_array strongarm_latch
+LAYOUT_CELLS := cdac_array preamp strongarm_latch
 
 draw: $(addprefix draw-,$(LAYOUT_CELLS))
 
@@ -59,14 +59,14 @@ draw-%:
 	@test -s build/layout/$*.gds || { tail -5 build/layout/draw_$*.log; exit 1; }
 
 layout: draw
-	signoff run signoff/cdac_array.toml --only drc,lvs
+	$(foreach cell,$(LAYOUT_CELLS),signoff run signoff/$(cell).toml --only drc,lvs;)
 
 pex: all
-	signoff extract signoff/cdac_array.toml cdac_array
+	$(foreach cell,$(LAYOUT_CELLS),signoff extract signoff/$(cell).toml $(cell);)
 	signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 0
 
 png: draw
-	$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/cdac_array.gds doc/cdac_array.png
+	$(foreach cell,$(LAYOUT_CELLS),$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/$(cell).gds doc/$(cell).png;)
 
 # ------------------------------------------------------------------------------
 # Controller through OpenROAD
