@@ -17,6 +17,13 @@
 # see the same poly and diffusion around them. A dummy has gate, drain and
 # source on its rail, so LVS drops it.
 #
+# The core rows are stacked in the order of the current path, tail to ground,
+# and the cross-coupled rows are flipped, with their gates below. dp then sits
+# in the single gap between the input pair and the PMOS pair, and the reset
+# switches and the buffers of sp and sn share the NMOS pair's row. Each half
+# takes the buffer and the half of the SR latch that its gate net (sp on the
+# left) drives, so that the gate tracks of sp and sn never cross the centre.
+#
 # The tail and the clock inverter are split into two parallel halves, one on
 # each side, so that the clock and the tail node load sp and sn alike.
 
@@ -26,50 +33,62 @@ set nfet     sky130_fd_pr__nfet_01v8
 
 set rows [list \
     [list \
-        [list mbp4  mqp2  $pfet 0.84 0.15 {vdd q qb}] \
-        [list mbp3  mqp1  $pfet 0.84 0.15 {qb snb vdd}] \
-        [list mbp2  mbp1  $pfet 1    0.15 {vdd sn snb}] \
+        [list mqp2  mbp4  $pfet 0.84 0.15 {vdd qb q}] \
+        [list mqp1  mbp3  $pfet 0.84 0.15 {q spb vdd}] \
         [list mcp_a mcp_b $pfet 0.75 0.15 {clkb clk vdd}] \
         [list mt_a  mt_b  $pfet 1    0.15 {vdd clkb tl}]] \
     [list \
         [list dummy_p1 dummy_p2 $pfet_lvt 5 0.6 {vdd vdd vdd}] \
         [list m1       m2       $pfet_lvt 5 0.6 {dp inp tl}]] \
     [list \
-        [list dummy_p3 dummy_p4 $pfet 4 0.5 {vdd vdd vdd}] \
-        [list m3       m4       $pfet 4 0.5 {sn sp dp}]] \
+        [list mbp1     mbp2     $pfet 1 0.15 {vdd sp spb}] \
+        [list dummy_p3 dummy_p4 $pfet 4 0.5  {vdd vdd vdd}] \
+        [list m3       m4       $pfet 4 0.5  {dp sp sn}]] \
     [list \
-        [list dummy_n1 dummy_n2 $nfet 1.5 0.3 {vss vss vss}] \
-        [list m5       m6       $nfet 1.5 0.3 {sn sp vss}]] \
+        [list mr1      mr2      $nfet 0.42 0.15 {vss clkb dp}] \
+        [list mr4      mr3      $nfet 0.42 0.15 {vss clkb sn}] \
+        [list mbn1     mbn2     $nfet 0.42 0.15 {spb sp vss}] \
+        [list dummy_n1 dummy_n2 $nfet 1.5  0.3  {vss vss vss}] \
+        [list m5       m6       $nfet 1.5  0.3  {vss sp sn}]] \
     [list \
-        [list mbn4  mqn2  $nfet 0.84 0.15 {vss q nqb}] \
-        [list mbn3  mqn1  $nfet 0.84 0.15 {nqb snb qb}] \
-        [list mbn2  mbn1  $nfet 0.42 0.15 {snb sn vss}] \
-        [list mr4   mr3   $nfet 0.42 0.15 {vss clkb sn}] \
-        [list mr1   mr2   $nfet 0.42 0.15 {dp clkb vss}] \
-        [list mci_a mci_b $nfet 0.42 0.15 {vss clk clkb}]] \
+        [list mci_a mci_b $nfet 0.42 0.15 {clkb clk vss}] \
+        [list mqn2  mbn4  $nfet 0.84 0.15 {vss qb nq}] \
+        [list mqn1  mbn3  $nfet 0.84 0.15 {nq spb q}]] \
 ]
+set flipped_rows {2 3}
+
+# centres of the pair and its dummy in the core rows, from the centre line
+set core_rows {1 2 3}
+set core_x    {1.32 3.52}
 
 set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp inn inn inp}
 
 # Risers go up the left edge for the nets of the left half, up the right edge
 # for their partners, up both edges for the rails and clocks, and up the
-# centre line for the tail node.
-set left_nets  {dp sn snb qb nqb inp}
+# centre line for the tail node. The inner nets rise in the core instead, dp
+# between the pair and its dummy and sn beside the centre line, and their
+# partners at the mirror x. sn rises on its own drains' side: on the other
+# side its riser ran next to the drains of sp for the height of both pairs
+# and coupled 3 fF between them.
+set left_nets  {spb q nq inp}
 set both_nets  {vdd vss clk clkb}
 set centre_net tl
+set local_x    {dp -2.42 sn -0.5}
 
-# Tracks in each channel, from the top. Partners nest about the rails, sp and
-# sn innermost, so that each has a mirror image of the other's neighbours.
-# clk and clkb take the outer tracks, next to q and qb at most, because a
-# clock coupled more to one side of the latch than the other is an offset.
-set track_order {clk nqb qb snb inp dp sn vdd vss tl sp dn inn spb q nq clkb}
+# Tracks in each channel, from the top. Partners whose tracks stay in their own
+# halves share one y, so that each has a mirror image of the other's
+# neighbours. The gate tracks of sn and sp cross the centre and cannot. They
+# take the two tracks next to the row that feeds them, so that no riser or
+# stub of another net crosses one and not the other, and swap places from one
+# gap to the next. An empty track parts them from the other nets of the gap. clk and clkb take the outer tracks, next to q and qb at most, because
+# a clock coupled more to one side of the latch than the other is an offset.
+set track_order {clk nq q spb inp dp sn vdd vss tl sp dn inn snb qb nqb clkb}
 
 # ------------------------------------------------------------------------------
 # Pitches and widths (um)
 # ------------------------------------------------------------------------------
 
 set device_gap   0.6     ;# between device outlines in a row
-set centre_gap   1.2     ;# room for the tail riser between m1 and m2
 set track_pitch  0.5
 set track_width  0.3
 set stub_width   0.26
@@ -80,8 +99,8 @@ set channel_edge 0.45    ;# device outline to the nearest track centre
 set riser_pitch  0.6
 set riser_gap    0.5     ;# widest row to the first riser
 set tap_height   0.8
-set tap_gap      0.8     ;# outer track to a tap strip
-set well_gap     1.4     ;# between the n and p tap strips in the middle
+set tap_gap      0.5     ;# outer track to a tap strip
+set well_gap     1.0     ;# between the tracks on either side of the well edge
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -111,19 +130,20 @@ proc mirror_net {net} {
 # ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------
-# Gate contact on top only, so gate stubs leave upward and source and drain
-# stubs downward without crossing. No guard ring: the cell has its own taps.
+# Gate contact on one end only, so gate stubs leave on that side and source and
+# drain stubs on the other without crossing. No guard ring: the cell has its
+# own taps.
 
 box values 0 0 1um 1um
 set per_um [lindex [box values] 2]
 
 set device_cells [dict create]
-proc device_cell {model w l} {
+proc device_cell {model w l {flip 0}} {
     global device_cells per_um
-    set key "$model $w $l"
+    set key "$model $w $l $flip"
     if {[dict exists $device_cells $key]} { return [dict get $device_cells $key] }
     set name [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 0]
+        guard 0 topc [expr {!$flip}] botc $flip]
     load $name
     select top cell
     set outline [box values]
@@ -162,17 +182,28 @@ foreach row $rows {
     lappend placed_rows $devices
 }
 
+proc row_cell {k device} {
+    global flipped_rows
+    return [device_cell {*}[lrange $device 1 3] [expr {$k in $flipped_rows}]]
+}
+
 # x of each device centre, symmetric about x = 0
 set row_x {}
 set half_width 0.0
-foreach devices $placed_rows {
+for {set k 0} {$k < [llength $placed_rows]} {incr k} {
+    set devices [lindex $placed_rows $k]
     set count [llength $devices]
-    set gap [expr {[lsearch -index 0 $devices m1] >= 0 ? $centre_gap : $device_gap}]
+    set fixed [expr {$k in $core_rows ? $core_x : {}}]
     set xs {}
-    set x [expr {$gap / 2}]
+    set x [expr {$device_gap / 2}]
     for {set i [expr {$count / 2}]} {$i < $count} {incr i} {
-        lassign [dict get [device_cell {*}[lrange [lindex $devices $i] 1 3]] outline] x1 y1 x2 y2
-        set x [expr {$x - $x1}]
+        lassign [dict get [row_cell $k [lindex $devices $i]] outline] x1 y1 x2 y2
+        set slot [expr {$i - $count / 2}]
+        if {$slot < [llength $fixed]} {
+            set x [lindex $fixed $slot]
+        } else {
+            set x [expr {$x - $x1}]
+        }
         lappend xs $x
         set x [expr {$x + $x2 + $device_gap}]
     }
@@ -184,18 +215,36 @@ foreach devices $placed_rows {
 # Terminals and channels
 # ------------------------------------------------------------------------------
 # Channel 2k lies above row k and takes its gates, channel 2k+1 lies below it
-# and takes its sources and drains.
+# and takes its sources and drains. A flipped row has them the other way up.
+# The lower channel of one row and the upper of the next form one gap.
+
+# x of the terminals of each net, as {channel net} -> list, so that partners
+# in separate halves can share a track
+set net_extent [dict create]
+proc extend {channel net x} {
+    global net_extent
+    dict lappend net_extent [list $channel $net] $x
+}
 
 set channel_nets {}
 for {set k 0} {$k < [llength $placed_rows]} {incr k} {
     set gates {}
     set diffusions {}
-    foreach device [lindex $placed_rows $k] {
+    set flip [expr {$k in $flipped_rows}]
+    foreach device [lindex $placed_rows $k] x [lindex $row_x $k] {
         lassign [lindex $device 4] a g b
         lappend gates $g
         lappend diffusions $a $b
+        set cell [row_cell $k $device]
+        lassign [dict get $cell contacts] cx1 cy1 cx2 cy2
+        lassign [dict get $cell gate] gx1 gy1 gx2 gy2
+        extend [expr {2 * $k + 1 - $flip}] $a [expr {$x + $cx1}]
+        extend [expr {2 * $k + 1 - $flip}] $b [expr {$x + $cx2}]
+        extend [expr {2 * $k + $flip}] $g [expr {$x + ($gx1 + $gx2) / 2}]
     }
-    foreach nets [list $gates $diffusions] {
+    set sides [list $gates $diffusions]
+    if {$k in $flipped_rows} { set sides [lreverse $sides] }
+    foreach nets $sides {
         lappend channel_nets [lmap net $track_order {
             if {$net in $nets} { set net } else continue
         }]
@@ -210,9 +259,71 @@ for {set k 0} {$k < [llength $placed_rows]} {incr k} {
 set top_tap_y [expr {-$tap_height / 2}]
 set cursor [expr {-$tap_height - $tap_gap}]
 
+proc span_of {channel name} {
+    global net_extent local_x left_nets
+    set xs [dict get $net_extent [list $channel $name]]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $local_x $name]} {
+        set x [dict get $local_x $name]
+    } elseif {[dict exists $local_x [mirror_net $name]]} {
+        set x [expr {-[dict get $local_x [mirror_net $name]]}]
+    } elseif {$name in $left_nets} {
+        set x -1000
+    } elseif {[mirror_net $name] in $left_nets} {
+        set x 1000
+    } else {
+        return [list $x1 $x2]
+    }
+    return [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+
+# nearest approach to the centre line, rails and clocks counted in halves
+proc inner_reach {channel net} {
+    lassign [span_of $channel $net] x1 x2
+    if {$x1 < 0 && $x2 > 0} {
+        global net_extent
+        return [tcl::mathfunc::min {*}[lmap x [dict get $net_extent [list $channel $net]] {expr {abs($x)}}]]
+    }
+    return [expr {min(abs($x1), abs($x2))}]
+}
+
+proc apart {channel net other} {
+    lassign [span_of $channel $net] a1 a2
+    lassign [span_of $channel $other] b1 b2
+    return [expr {$a2 + 0.7 < $b1 || $b2 + 0.7 < $a1}]
+}
+
+set crossings 0
 proc lay_tracks {channel} {
-    global channel_nets track_y cursor track_pitch
-    foreach net [lindex $channel_nets $channel] {
+    global channel_nets track_y cursor track_pitch crossings
+    set nets [lindex $channel_nets $channel]
+    if {"sp" in $nets && "sn" in $nets && ![apart $channel sp sn]} {
+        set pair [expr {[incr crossings] % 2 ? {sn sp} : {sp sn}}]
+        set others {}
+        foreach net $nets {
+            if {$net in $pair} continue
+            set reach [expr {$net in {clk clkb} ? -1 : [inner_reach $channel $net]}]
+            lappend others [list $net $reach]
+        }
+        set others [lmap entry [lsort -real -index 1 $others] {lindex $entry 0}]
+        if {$channel % 2} {
+            set nets [concat $pair {{}} [lreverse $others]]
+        } else {
+            set nets [concat $others {{}} $pair]
+        }
+    }
+    foreach net $nets {
+        if {$net eq ""} {
+            set cursor [expr {$cursor - $track_pitch}]
+            continue
+        }
+        set other [mirror_net $net]
+        if {$other ne $net && [dict exists $track_y $channel $other]
+                && [apart $channel $net $other]} {
+            dict set track_y $channel $net [dict get $track_y $channel $other]
+            continue
+        }
         dict set track_y $channel $net $cursor
         set cursor [expr {$cursor - $track_pitch}]
     }
@@ -223,19 +334,17 @@ set row_top {}
 set middle_tap_y {}
 for {set k 0} {$k < [llength $placed_rows]} {incr k} {
     if {$k == 2} {
-        # one more n tap under the input pair, for LU.3 (15 um to a tap)
+        # n tap under the input pair, for LU.3 (15 um to a tap)
         set y [expr {$cursor + $track_pitch - $tap_gap - $tap_height / 2}]
         lappend middle_tap_y $y
         set cursor [expr {$y - $tap_height / 2 - $tap_gap}]
     }
     if {$k == 3} {
-        # n tap at the foot of the well, p tap below it
-        set y [expr {$cursor + $track_pitch - $tap_gap - $tap_height / 2}]
-        lappend middle_tap_y $y
-        set well_y [expr {$y - $tap_height / 2 - $well_gap / 2}]
-        set y [expr {$well_y - $well_gap / 2 - $tap_height / 2}]
-        lappend middle_tap_y $y
-        set cursor [expr {$y - $tap_height / 2 - $tap_gap}]
+        # No taps at the foot of the well, where they would lengthen the
+        # risers of sp and sn. The n tap under the input pair and the p tap
+        # at the bottom are each within 15 um of the pairs.
+        set well_y [expr {$cursor + $track_pitch - $well_gap / 2}]
+        set cursor [expr {$cursor + $track_pitch - $well_gap}]
     }
 
     lay_tracks [expr {2 * $k}]
@@ -243,7 +352,7 @@ for {set k 0} {$k < [llength $placed_rows]} {incr k} {
     lappend row_top $top
     set bottom $top
     foreach device [lindex $placed_rows $k] {
-        lassign [dict get [device_cell {*}[lrange $device 1 3]] outline] x1 y1 x2 y2
+        lassign [dict get [row_cell $k $device] outline] x1 y1 x2 y2
         set bottom [expr {min($bottom, $top - ($y2 - $y1))}]
     }
     set cursor [expr {$bottom - $channel_edge}]
@@ -258,17 +367,11 @@ set bottom_tap_y [expr {$cursor + $track_pitch - $tap_gap - $tap_height / 2}]
 cellname create strongarm_latch
 load strongarm_latch
 
-# x extents of each track, as {channel net} -> {xmin xmax}
-set track_span [dict create]
+# via x on each track, as {channel net} -> list
+set track_vias [dict create]
 proc reach {channel net x} {
-    global track_span
-    set key [list $channel $net]
-    if {[dict exists $track_span $key]} {
-        lassign [dict get $track_span $key] x1 x2
-        dict set track_span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        dict set track_span $key [list $x $x]
-    }
+    global track_vias
+    dict lappend track_vias [list $channel $net] $x
 }
 
 proc stub {x y_from channel net} {
@@ -287,7 +390,7 @@ for {set k 0} {$k < [llength $placed_rows]} {incr k} {
     set top [lindex $row_top $k]
     foreach device [lindex $placed_rows $k] x [lindex $row_x $k] {
         lassign $device name model w l terminals
-        set cell [device_cell $model $w $l]
+        set cell [row_cell $k $device]
         lassign [dict get $cell outline] x1 y1 x2 y2
         set y [expr {$top - $y2}]
         box values 0 0 0 0
@@ -296,12 +399,15 @@ for {set k 0} {$k < [llength $placed_rows]} {incr k} {
 
         # stubs on the centres of the outer contact columns (0.17 um cuts)
         lassign $terminals a g b
+        set flip [expr {$k in $flipped_rows}]
+        set gate_channel [expr {2 * $k + $flip}]
+        set diffusion_channel [expr {2 * $k + 1 - $flip}]
         lassign [dict get $cell contacts] cx1 cy1 cx2 cy2
         set contact_y [expr {$y + ($cy1 + $cy2) / 2}]
-        stub [expr {$x + $cx1 + 0.085}] $contact_y [expr {2 * $k + 1}] $a
-        stub [expr {$x + $cx2 - 0.085}] $contact_y [expr {2 * $k + 1}] $b
+        stub [expr {$x + $cx1 + 0.085}] $contact_y $diffusion_channel $a
+        stub [expr {$x + $cx2 - 0.085}] $contact_y $diffusion_channel $b
         lassign [dict get $cell gate] gx1 gy1 gx2 gy2
-        stub [expr {$x + ($gx1 + $gx2) / 2}] [expr {$y + ($gy1 + $gy2) / 2}] [expr {2 * $k}] $g
+        stub [expr {$x + ($gx1 + $gx2) / 2}] [expr {$y + ($gy1 + $gy2) / 2}] $gate_channel $g
     }
 }
 
@@ -323,10 +429,11 @@ proc channels_of {net} {
 
 # the y extent of each riser, taps included
 set riser_span [dict create]
-foreach net [concat $left_nets [lmap net $left_nets {mirror_net $net}] $both_nets $centre_net] {
+set local_nets [concat [dict keys $local_x] [lmap net [dict keys $local_x] {mirror_net $net}]]
+foreach net [concat $left_nets [lmap net $left_nets {mirror_net $net}] $both_nets $centre_net $local_nets] {
     set ys [lmap c [channels_of $net] {dict get $track_y $c $net}]
-    if {$net eq "vdd"} { lappend ys $top_tap_y [lindex $middle_tap_y 1] }
-    if {$net eq "vss"} { lappend ys $bottom_tap_y [lindex $middle_tap_y 2] }
+    if {$net eq "vdd"} { lappend ys $top_tap_y [lindex $middle_tap_y 0] }
+    if {$net eq "vss"} { lappend ys $bottom_tap_y }
     if {[llength $ys] < 2} continue
     dict set riser_span $net [list [expr {[tcl::mathfunc::min {*}$ys] - $via_reach}] \
         [expr {[tcl::mathfunc::max {*}$ys] + $via_reach}]]
@@ -344,7 +451,7 @@ proc riser_reach {net} {
 # their tracks stay short.
 set column_of [dict create]
 set columns {}
-foreach net {sn dp clkb clk snb qb vdd vss} {
+foreach net {clkb clk spb q vdd vss} {
     lassign [riser_reach $net] y1 y2
     set column 0
     foreach taken $columns {
@@ -385,6 +492,10 @@ foreach net [dict keys $riser_span] {
     set span [dict get $riser_span $net]
     if {$net eq $centre_net} {
         riser $net 0.0 $span
+    } elseif {[dict exists $local_x $net]} {
+        riser $net [dict get $local_x $net] $span
+    } elseif {[dict exists $local_x [mirror_net $net]]} {
+        riser $net [expr {-[dict get $local_x [mirror_net $net]]}] $span
     } elseif {$net in $left_nets} {
         riser $net [riser_x $net left] $span
     } elseif {$net in $both_nets} {
@@ -404,14 +515,28 @@ foreach net [dict keys $riser_span] {
 set probed_nets {dp dn sp sn}
 set labelled {}
 
-dict for {key span} $track_span {
+# Rails and clocks rise at both edges, so below the top row their tracks stop
+# short of the centre instead of running under the inner nets. Above it they
+# run across, which joins the two risers of a clock.
+set split_channels {2 3 4 5 6 7 8 9}
+
+dict for {key xs} $track_vias {
     lassign $key channel net
-    lassign $span x1 x2
     set y [dict get $track_y $channel $net]
     set half [expr {$track_width / 2}]
-    if {$net eq "inp"} { set x1 [expr {-$edge_x}] }
-    if {$net eq "inn"} { set x2 $edge_x }
-    rect metal2 [expr {$x1 - $track_reach}] [expr {$y - $half}] [expr {$x2 + $track_reach}] [expr {$y + $half}]
+    set spans [list [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]
+    if {$net in $both_nets && $channel in $split_channels} {
+        set left  [lmap x $xs {expr {$x < 0 ? $x : [continue]}}]
+        set right [lmap x $xs {expr {$x > 0 ? $x : [continue]}}]
+        set spans [list [list [tcl::mathfunc::min {*}$left] [tcl::mathfunc::max {*}$left]] \
+            [list [tcl::mathfunc::min {*}$right] [tcl::mathfunc::max {*}$right]]]
+    }
+    foreach span $spans {
+        lassign $span x1 x2
+        if {$net eq "inp"} { set x1 [expr {-$edge_x}] }
+        if {$net eq "inn"} { set x2 $edge_x }
+        rect metal2 [expr {$x1 - $track_reach}] [expr {$y - $half}] [expr {$x2 + $track_reach}] [expr {$y + $half}]
+    }
     if {$net in $probed_nets && $net ni $labelled} {
         label $net c metal2
         lappend labelled $net
@@ -449,12 +574,8 @@ proc tap_riser {net y} {
 
 rect nwell [expr {-$edge_x - 0.2}] $well_y [expr {$edge_x + 0.2}] [expr {$top_tap_y + $tap_height / 2 + 0.2}]
 tap nsubdiff nsubdiffcont $top_tap_y 1
-foreach y [lrange $middle_tap_y 0 1] {
-    tap nsubdiff nsubdiffcont $y 0
-    tap_riser vdd $y
-}
-tap psubdiff psubdiffcont [lindex $middle_tap_y 2] 0
-tap_riser vss [lindex $middle_tap_y 2]
+tap nsubdiff nsubdiffcont [lindex $middle_tap_y 0] 0
+tap_riser vdd [lindex $middle_tap_y 0]
 tap psubdiff psubdiffcont $bottom_tap_y 1
 
 # ------------------------------------------------------------------------------
@@ -468,7 +589,7 @@ set y [dict get $track_y 2 inn]
 pin inn metal2 [expr {$edge_x - 0.5}] [expr {$y - $half}] [expr {$edge_x + $track_reach}] [expr {$y + $half}] 2
 
 set half [expr {$stub_width / 2}]
-foreach {net side index} {clk left 3 q right 4} {
+foreach {net side index} {clk left 3 q left 4} {
     set x [riser_x [expr {$side eq "left" ? $net : [mirror_net $net]}] $side]
     lassign [dict get $riser_span $net] y1 y2
     set y [expr {($y1 + $y2) / 2}]
