@@ -90,8 +90,9 @@ set track_order {clk nq q spb inp dp sn vdd vss tl sp dn inn snb qb nqb clkb}
 
 set device_gap   0.6     ;# between device outlines in a row
 set track_pitch  0.5
-set track_width  0.3
+set track_width  0.17    ;# covers the via cut, so the track gives the long enclosure
 set stub_width   0.26
+set rail_width   0.26    ;# rail risers, which take the tap contacts
 set via_size     0.26
 set via_reach    0.19    ;# stub end past a track centre: half a via and met1 overlap
 set track_reach  0.25    ;# track end past its outer via centre
@@ -119,6 +120,17 @@ proc pin {name layer x1 y1 x2 y2 index} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
     port make $index
+}
+
+# Magic wants each metal 0.03 um past the via on two opposite sides, which
+# the narrow tracks and risers do not give across their width.
+proc via {x y} {
+    global via_size
+    set half [expr {$via_size / 2}]
+    set long [expr {$half + 0.03}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    rect metal2 [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc mirror_net {net} {
@@ -381,8 +393,7 @@ proc stub {x y_from channel net} {
     set end [expr {$y_from > $y ? $y - $via_reach : $y + $via_reach}]
     rect metal1 [expr {$x - $half}] [expr {min($y_from, $end)}] \
         [expr {$x + $half}] [expr {max($y_from, $end)}]
-    set half [expr {$via_size / 2}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    via $x $y
     reach $channel $net $x
 }
 
@@ -476,14 +487,13 @@ proc riser_x {net side} {
 set edge_x [expr {$half_width + $riser_gap + [llength $columns] * $riser_pitch + 0.4}]
 
 proc riser {net x span} {
-    global stub_width via_size track_y
+    global track_width rail_width via_size track_y
     lassign $span y1 y2
-    set half [expr {$stub_width / 2}]
+    set half [expr {($net in {vdd vss} ? $rail_width : $track_width) / 2}]
     rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    set half [expr {$via_size / 2}]
     foreach c [channels_of $net] {
         set y [dict get $track_y $c $net]
-        rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        via $x $y
         reach $c $net $x
     }
 }
@@ -536,6 +546,15 @@ dict for {key xs} $track_vias {
         if {$net eq "inp"} { set x1 [expr {-$edge_x}] }
         if {$net eq "inn"} { set x2 $edge_x }
         rect metal2 [expr {$x1 - $track_reach}] [expr {$y - $half}] [expr {$x2 + $track_reach}] [expr {$y + $half}]
+    }
+
+    # vias too close for the notch between their pads
+    set xs [lsort -real -unique $xs]
+    set pad [expr {$via_size / 2}]
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 0.5} {
+            rect metal2 $x1 [expr {$y - $pad}] $x2 [expr {$y + $pad}]
+        }
     }
     if {$net in $probed_nets && $net ni $labelled} {
         label $net c metal2
