@@ -144,7 +144,9 @@ proc mirror_net {net} {
 # ------------------------------------------------------------------------------
 # Gate contact on one end only, so gate stubs leave on that side and source and
 # drain stubs on the other without crossing. No guard ring: the cell has its
-# own taps.
+# own taps. Sources and drains are left in local interconnect, because metal1
+# over the whole of each contact column coupled the drains to the sources
+# and gates. Their stubs take one contact at the end nearest their channel.
 
 box values 0 0 1um 1um
 set per_um [lindex [box values] 2]
@@ -155,7 +157,7 @@ proc device_cell {model w l {flip 0}} {
     set key "$model $w $l $flip"
     if {[dict exists $device_cells $key]} { return [dict get $device_cells $key] }
     set name [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
-        guard 0 topc [expr {!$flip}] botc $flip]
+        guard 0 topc [expr {!$flip}] botc $flip viasrc 0 viadrn 0]
     load $name
     select top cell
     set outline [box values]
@@ -386,11 +388,15 @@ proc reach {channel net x} {
     dict lappend track_vias [list $channel $net] $x
 }
 
-proc stub {x y_from channel net} {
+proc stub {x y_from channel net {mcon 0}} {
     global track_y stub_width via_size via_reach
     set y [dict get $track_y $channel $net]
     set half [expr {$stub_width / 2}]
     set end [expr {$y_from > $y ? $y - $via_reach : $y + $via_reach}]
+    if {$mcon} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y_from - 0.145}] [expr {$x + 0.145}] [expr {$y_from + 0.145}]
+        rect mcon [expr {$x - 0.085}] [expr {$y_from - 0.085}] [expr {$x + 0.085}] [expr {$y_from + 0.085}]
+    }
     rect metal1 [expr {$x - $half}] [expr {min($y_from, $end)}] \
         [expr {$x + $half}] [expr {max($y_from, $end)}]
     via $x $y
@@ -414,9 +420,9 @@ for {set k 0} {$k < [llength $placed_rows]} {incr k} {
         set gate_channel [expr {2 * $k + $flip}]
         set diffusion_channel [expr {2 * $k + 1 - $flip}]
         lassign [dict get $cell contacts] cx1 cy1 cx2 cy2
-        set contact_y [expr {$y + ($cy1 + $cy2) / 2}]
-        stub [expr {$x + $cx1 + 0.085}] $contact_y $diffusion_channel $a
-        stub [expr {$x + $cx2 - 0.085}] $contact_y $diffusion_channel $b
+        set contact_y [expr {$y + ($flip ? $cy2 - 0.1 : $cy1 + 0.1)}]
+        stub [expr {$x + $cx1 + 0.085}] $contact_y $diffusion_channel $a 1
+        stub [expr {$x + $cx2 - 0.085}] $contact_y $diffusion_channel $b 1
         lassign [dict get $cell gate] gx1 gy1 gx2 gy2
         stub [expr {$x + ($gx1 + $gx2) / 2}] [expr {$y + ($gy1 + $gy2) / 2}] $gate_channel $g
     }
