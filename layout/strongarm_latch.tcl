@@ -19,10 +19,11 @@
 #
 # The core rows are stacked in the order of the current path, tail to ground,
 # and the cross-coupled rows are flipped, with their gates below. dp then sits
-# in the single gap between the input pair and the PMOS pair, and the reset
-# switches and the buffers of sp and sn share the NMOS pair's row. Each half
-# takes the buffer and the half of the SR latch that its gate net (sp on the
-# left) drives, so that the gate tracks of sp and sn never cross the centre.
+# in the single gap between the input pair and the PMOS pair. The buffers of
+# sp and sn sit past the dummies, and the reset switches in a short flipped
+# row of their own under the NMOS pair, close to the centre, with their
+# drains up and their clock gates down. Each half takes the buffer and the
+# half of the SR latch that its gate net (sp on the left) drives.
 #
 # The tail and the clock inverter are split into two parallel halves, one on
 # each side, so that the clock and the tail node load sp and sn alike.
@@ -45,21 +46,23 @@ set rows [list \
         [list dummy_p3 dummy_p4 $pfet 4 0.5  {vdd vdd vdd}] \
         [list m3       m4       $pfet 4 0.5  {dp sp sn}]] \
     [list \
-        [list mr1      mr2      $nfet 0.42 0.15 {vss clkb dp}] \
-        [list mr4      mr3      $nfet 0.42 0.15 {vss clkb sn}] \
         [list mbn1     mbn2     $nfet 0.42 0.15 {spb sp vss}] \
         [list dummy_n1 dummy_n2 $nfet 1.5  0.3  {vss vss vss}] \
         [list m5       m6       $nfet 1.5  0.3  {vss sp sn}]] \
+    [list \
+        [list mr1      mr2      $nfet 0.42 0.15 {vss clkb dp}] \
+        [list mr4      mr3      $nfet 0.42 0.15 {vss clkb sn}]] \
     [list \
         [list mci_a mci_b $nfet 0.42 0.15 {clkb clk vss}] \
         [list mqn2  mbn4  $nfet 0.84 0.15 {vss qb nq}] \
         [list mqn1  mbn3  $nfet 0.84 0.15 {nq spb q}]] \
 ]
-set flipped_rows {2 3}
+set flipped_rows {2 3 4}
 
-# centres of the pair and its dummy in the core rows, from the centre line
-set core_rows {1 2 3}
-set core_x    {1.32 3.52}
+# centres of the devices next to the centre line, by row: the pairs and their
+# dummies, and the reset switches between the risers of sn, dp and their
+# partners
+set fixed_x {1 {1.32 3.52} 2 {1.32 3.52} 3 {1.32 3.52} 4 {1.45 4.2}}
 
 set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp inn inn inp}
 
@@ -207,7 +210,7 @@ set half_width 0.0
 for {set k 0} {$k < [llength $placed_rows]} {incr k} {
     set devices [lindex $placed_rows $k]
     set count [llength $devices]
-    set fixed [expr {$k in $core_rows ? $core_x : {}}]
+    set fixed [expr {[dict exists $fixed_x $k] ? [dict get $fixed_x $k] : {}}]
     set xs {}
     set x [expr {$device_gap / 2}]
     for {set i [expr {$count / 2}]} {$i < $count} {incr i} {
@@ -534,7 +537,7 @@ set labelled {}
 # Rails and clocks rise at both edges, so below the top row their tracks stop
 # short of the centre instead of running under the inner nets. Above it they
 # run across, which joins the two risers of a clock.
-set split_channels {2 3 4 5 6 7 8 9}
+set split_channels {2 3 4 5 6 7 8 9 10 11}
 
 dict for {key xs} $track_vias {
     lassign $key channel net
