@@ -62,7 +62,7 @@ set flipped_rows {2 3 4}
 # centres of the devices next to the centre line, by row: the pairs and their
 # dummies, and the reset switches between the risers of sn, dp and their
 # partners
-set fixed_x {1 {1.32 3.52} 2 {1.32 3.52} 3 {1.32 3.52} 4 {1.45 4.2}}
+set fixed_x {1 {1.32 3.52} 2 {1.6 3.8} 3 {1.6 3.8} 4 {1.45 4.5}}
 
 set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp inn inn inp}
 
@@ -76,7 +76,7 @@ set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp
 set left_nets  {spb q nq inp}
 set both_nets  {vdd vss clk clkb}
 set centre_net tl
-set local_x    {dp -2.42 sn -0.5}
+set local_x    {dp -2.62 sn -0.5}
 
 # Tracks in each channel, from the top. Partners whose tracks stay in their own
 # halves share one y, so that each has a mirror image of the other's
