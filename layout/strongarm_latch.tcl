@@ -76,7 +76,7 @@ set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp
 set left_nets  {spb q nq inp}
 set both_nets  {vdd vss clk clkb}
 set centre_net tl
-set local_x    {dp -2.62 sn -0.5}
+set local_x    {dp -2.62 sn -0.7}
 
 # Tracks in each channel, from the top. Partners whose tracks stay in their own
 # halves share one y, so that each has a mirror image of the other's
