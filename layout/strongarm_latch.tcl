@@ -607,6 +607,21 @@ tap_riser vdd [lindex $middle_tap_y 0]
 tap psubdiff psubdiffcont $bottom_tap_y 1
 
 # ------------------------------------------------------------------------------
+# Shield
+# ------------------------------------------------------------------------------
+# A vdd line on the centre line, from the n tap under the input pair down past
+# the lowest tracks of sn and sp, parts their risers. Without it they coupled
+# about 0.5 fF straight across, which the latch pays for twice as it
+# regenerates.
+
+lassign [dict get $riser_span sn] shield_bottom
+set y [lindex $middle_tap_y 0]
+set half [expr {$track_width / 2}]
+rect metal1 [expr {-$half}] $shield_bottom $half $y
+rect metal1 -0.145 [expr {$y - 0.145}] 0.145 [expr {$y + 0.145}]
+rect mcon -0.085 [expr {$y - 0.085}] 0.085 [expr {$y + 0.085}]
+
+# ------------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ------------------------------------------------------------------------------
 
