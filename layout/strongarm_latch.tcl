@@ -70,9 +70,9 @@ set partner {dp dn dn dp sp sn sn sp spb snb snb spb q qb qb q nq nqb nqb nq inp
 # for their partners, up both edges for the rails and clocks, and up the
 # centre line for the tail node. The inner nets rise in the core instead, dp
 # between the pair and its dummy and sn beside the centre line, and their
-# partners at the mirror x. sn rises on its own drains' side: on the other
-# side its riser ran next to the drains of sp for the height of both pairs
-# and coupled 3 fF between them.
+# partners at the mirror x. sn rises on the side of its own drains, because
+# on the other side its riser ran next to the drains of sp for the height of
+# both pairs.
 set left_nets  {spb q nq inp}
 set both_nets  {vdd vss clk clkb}
 set centre_net tl
@@ -83,8 +83,10 @@ set local_x    {dp -2.62 sn -0.7}
 # neighbours. The gate tracks of sn and sp cross the centre and cannot. They
 # take the two tracks next to the row that feeds them, so that no riser or
 # stub of another net crosses one and not the other, and swap places from one
-# gap to the next. An empty track parts them from the other nets of the gap. clk and clkb take the outer tracks, next to q and qb at most, because
-# a clock coupled more to one side of the latch than the other is an offset.
+# gap to the next. An empty track parts them from the other nets of the gap,
+# of which those that come least near the centre lie closest. clk and clkb
+# take the outer tracks, next to q and qb at most, because a clock coupled
+# more to one side of the latch than the other is an offset.
 set track_order {clk nq q spb inp dp sn vdd vss tl sp dn inn snb qb nqb clkb}
 
 # ------------------------------------------------------------------------------
@@ -467,8 +469,8 @@ proc riser_reach {net} {
     return [list [expr {min($y1, $z1)}] [expr {max($y2, $z2)}]]
 }
 
-# Nets of the latch core first, so that they take the innermost columns and
-# their tracks stay short.
+# Clocks first, so that they take the innermost columns and their tracks stay
+# short.
 set column_of [dict create]
 set columns {}
 foreach net {clkb clk spb q vdd vss} {
@@ -575,8 +577,8 @@ dict for {key xs} $track_vias {
 # Taps and well
 # ------------------------------------------------------------------------------
 # Strips across the whole cell at the top and bottom carry vdd and vss on
-# metal1. Those in the middle are local interconnect only, because the risers
-# cross them, and reach the rails through the vdd and vss risers.
+# metal1. The one under the input pair is local interconnect only, because
+# the risers cross it, and reaches vdd through the vdd risers.
 
 proc tap {diffusion contact y metal} {
     global edge_x tap_height
