@@ -1556,3 +1556,36 @@ at 1 kHz at tt_1v80_27c, the 4kTR of 130 kohm, and the noise figure stayed
 at 0.209 mV. The benches still read the nets bias, tail, drain_p and
 drain_n of the preamp and dp, dn and sp of the latch, so the layouts must
 label those nets.
+
+40. Comparator cells drawn
+==========================
+
+The preamp and the latch are drawn by layout/preamp.tcl and
+layout/strongarm_latch.tcl from the kit's own Magic device generators, with
+their own routing in metal 1 and 2, and are signed off alone by
+signoff/preamp.toml and signoff/strongarm_latch.toml. Neither cell has a
+layout key in the converter's configuration yet, so every converter figure
+above still comes from their schematics.
+
+The preamp (88.4 x 75.2 um, 6648 um2) has its input pair in one row of 12
+fingers (ABBA three times) with a dummy at each end, the tail and bias mirror
+in two rows mirror-symmetric about the pair's axis with the diode and the
+sink bias device exchanged between them, the sinks as ABBA on 0.5 um fingers,
+the loads as ABBAABBA segments between dummies, and the clamps, autozero
+switches and coupling capacitors mirror-symmetric. DRC is clean in the
+kit's KLayout deck and in Magic's full rules. LVS matches every device but
+the two coupling capacitors: signoff extracts the flattened GDS with Magic,
+and the kit's Magic technology extracts no cap_vpp device, because it keeps
+them as script-generated subcells. Magic sees their fingers as 97.3 fF of
+wiring from each drain to its output, where the kit's model gives 74.6 fF.
+The LVS check and the planted fault preamp_pair_drain_swapped (the pair's
+drain stripes taken one finger to the right) therefore stay open in
+signoff/pending with a reason that starts with tool. Applied by hand to a
+copy, the fault gave 6 PMOS devices against 5 in LVS. The cell's gain row
+(bench preamp_cell, 6 fF of latch input and 10 fF of wire on each output)
+gave 19.68, 18.63 and 19.55 dB at tt_1v80_27c, ss_1v62_m20c and
+ff_1v98_85c on that extraction, against 19.68, 18.88 and 19.00 dB on the
+schematic with the same bench. The signoff run reported the row met even
+though LVS failed. Routes that remain open are signoff's own extraction
+route for kit cells that Magic does not extract, or a coupling capacitor
+that Magic extracts.
