@@ -1589,3 +1589,97 @@ schematic with the same bench. The signoff run reported the row met even
 though LVS failed. Routes that remain open are signoff's own extraction
 route for kit cells that Magic does not extract, or a coupling capacitor
 that Magic extracts.
+
+The latch (21.2 x 43.9 um, 934 um2) stacks its rows along the current
+path: the tail and clock inverter, the input pair, the PMOS cross-coupled
+pair under it and the NMOS pair under that, each pair side by side about
+the centre line between dummies, and the reset switches in a short row of
+their own with their clock gates facing away from sp and sn. dp, dn, sp
+and sn rise inside the core, and a vdd line on the centre line runs between
+the sp and sn risers. DRC is clean in both decks, LVS matches, and the
+planted fault strongarm_latch_reset_phase (the dp and dn reset switches on
+clk) is caught by LVS. The cell's row, latch_cell_delay (bench latch_cell,
+11.6 mV at the latch inputs, both polarities), is met at every corner.
+
+The first cut (27.0 x 54.8 um) ran full-width metal 2 tracks in channels
+between the rows with risers at the cell edges. sp and sn carried 21 fF of
+wiring each and dp and dn 13 fF, and its delay was 3.97, 9.37 and 2.60 ns at
+tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c against 1.82, 4.71 and 1.09 ns on
+the schematic. In the comparator it gave a nominal offset of +3.72, +3.25
+and +4.23 mV, referred to the preamp input (``signoff sim`` of
+comparator_offset with a layout key for the latch, --samples 0). The clock
+track clkb coupled 0.95 fF to inp and 0.05 fF to inn. The latch inputs float
+on the coupling capacitors after autozero, so clkb's edge kicks inp alone.
+With that one capacitor made equal to its partner in the extracted netlist,
+the offset at tt fell from +3.72 to -0.73 mV. The compact cut keeps every
+track to the devices that it joins, and its worst mirror mismatch on sp and
+sn is about 0.05 fF. Its wiring is 6.7 fF on sp and sn and 4.1 fF on dp and
+dn, its cell delay 2.85, 6.54 and 1.75 ns, and its current at tt 2.50 uA
+against 1.34 uA on the schematic.
+
+With the compact latch drawn and the preamp and the other blocks on their
+schematics, the comparator gave the figures in the following table. The
+nominal offset comes from ``signoff sim signoff/cercapsar.toml
+comparator_offset --samples 0`` at each corner on commit 715a008 with the
+layout key added, and the rest from the CI run of commit 319584b, which
+holds that key (seeds 1 to 30 for the draws).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Nominal offset (mV)
+     - +0.08
+     - +0.06
+     - +0.11
+   * - Offset over 30 draws, mean and sigma (mV)
+     - +0.32, 0.78
+     - +0.25, 0.89
+     - +0.40, 1.03
+   * - Offset, \|mean\| + 3 sigma (mV)
+     - 2.67
+     - 2.92
+     - 3.49
+   * - Latch delay for 0.5 LSB (ns)
+     - 2.70
+     - 6.89
+     - 1.63
+   * - Comparator noise (mV rms)
+     - 0.205
+     - 0.183
+     - 0.246
+   * - Preamp gain at the latch inputs (dB)
+     - 19.62
+     - 18.81
+     - 18.94
+   * - Preamp overload recovery (LSB)
+     - 0.046
+     - 0.043
+     - 0.067
+   * - Threshold after a high against a low decision (mV)
+     - -0.114
+     - -0.094
+     - -0.161
+   * - Supply, Vref and Vcm current (uA)
+     - 28.5
+     -
+     -
+
+Every row holds. Against the schematic latch, the drawn one gave a lower
+offset sigma at every corner, a slower decision (6.89 against 4.79 ns at
+ss), a larger recovery error at the latch edge (0.067 against 0.003 LSB at
+ff, against 0.25 LSB), a threshold after a high decision that differs by up
+to 0.16 mV from that after a low one (against 0.02 mV), and 0.9 uA more
+supply current at typical. The causes of the lower sigma and of the larger
+memory were not traced. The three whole-circuit mismatch draws gave the
+worst code errors 1, 1 and 0 LSB.
+
+The drawn latch added about 6 to 10 s to one whole-circuit run on one core:
+5 min 4 s against 4 min 54 s and 4 min 58 s with its schematic (README,
+section 2). Its extracted netlist adds 57 wiring capacitors, which add nodes
+to the matrix and couple the clock to the latch's inner nets, so the solver
+takes more steps at each latch edge. The run is then 4 s over the plan's 5
+minutes. This was measured once and not tuned.

@@ -216,12 +216,13 @@ it.
        latch's front end.
      - serious
      - The noise bench takes the latch's front end from strongarm_latch
-       itself, through its hierarchical nodes. The device probes are
-       rewritten on nets with the drawn comparator (section 10.2 of the
-       plan), before its layout keys go in, which is when they would fail.
-     - comparator_noise at every corner on the resized latch. The probes'
-       test is preamp_ac, comparator_noise and model at every corner with
-       the layout keys set, which is not run yet.
+       itself, through its hierarchical nodes. preamp_ac reads the tail's
+       saturation voltage from a replica at the tail's voltages, and
+       comparator_noise checks a replica load's noise (design notes, entry
+       39). The layouts label the inner nets that the benches reach.
+     - preamp_ac, comparator_noise and model at every corner with the
+       latch's layout key set (CI run of commit 319584b). The preamp's key
+       is not set yet, because its LVS is open.
    * - CR4
      - Five whole-circuit mismatch draws are met by the old comparator too,
        so they cannot show the offset goal, and they cost 18 core-minutes of

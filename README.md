@@ -15,7 +15,7 @@ The circuit is hand-written SPICE on the kit's devices, and the SAR controller i
  drivers, switches <──[buffer x18, clock_gate, smp_top, smp, smp_drv]<── sample compare up down lsb_down <── sar_ctrl
 ```
 
-The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them. The array is also drawn by layout/cdac_array.tcl, and every whole-circuit bench simulates its extracted netlist.
+The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them. The array and the latch are also drawn, by layout/cdac_array.tcl and layout/strongarm_latch.tcl, and every bench that holds them simulates their extracted netlists. The preamp is drawn by layout/preamp.tcl, but its LVS is open (section 5), so the benches still take its schematic.
 
 | Block | File | Function |
 |---|---|---|
@@ -23,8 +23,8 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 | top_switch | circuit/top_switch.spice | Holds and shorts the top plates at Vcm while sampling |
 | switch_driver | circuit/switch_driver.spice | Vref, Vcm or ground on a group's bottom plates, interlocked, legs sized by group |
 | cdac_array | circuit/cdac_array.spice, layout/cdac_array.tcl | 2 x 256 units with 100 dummies, typed out by circuit/cdac_array_gen.py and drawn in Magic |
-| preamp | circuit/preamp.spice | PMOS low-Vt pair with res_high_po loads, a resistor-ratio bias, and its offset stored on finger capacitors toward the latch in every conversion |
-| strongarm_latch | circuit/strongarm_latch.spice | PMOS-input StrongARM with an SR latch |
+| preamp | circuit/preamp.spice, layout/preamp.tcl | PMOS low-Vt pair with res_high_po loads, a resistor-ratio bias, and its offset stored on finger capacitors toward the latch in every conversion |
+| strongarm_latch | circuit/strongarm_latch.spice, layout/strongarm_latch.tcl | PMOS-input StrongARM with an SR latch |
 | buffer, clock_gate | circuit/buffer.spice, circuit/clock_gate.spice | Control buffers and the latch clock (clk and compare) |
 | smp_top, smp, smp_drv | circuit/smp_top.spice, circuit/smp.spice, circuit/smp_drv.spice | Break-before-make sample phases |
 | sar_ctrl | rtl/sar_ctrl.sv | Controller, registers on the falling clock edge |
@@ -33,47 +33,47 @@ No amplifier in the converter has feedback, and no block biases itself. The prea
 
 ## 2 Results
 
-The figures in the following table were made by `make datasheet` on commit 7eb1e7a (2026-12-25, out folder build/datasheet, and build/column_yield for the offset draws and the column yield), the controller's figures by the CI run named below. The whole-circuit benches ran on the extracted array.
+The figures in the following table were made by the CI run of commit 319584b on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25), from the spec/values.csv of signoff/cercapsar.toml and the flow bench's log. Every bench ran with the array and the latch extracted from their layouts, and with the preamp and the other blocks on their schematics. The offset's 30 draws are signoff's seeds 1 to 30 at each corner, and the column yield comes from `make column-yield` on commit 7eb1e7a, with the latch on its schematic.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
-| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array |
-| Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 0, 1, 1 | | | extracted array |
-| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.476 | 1.704 | 1.294 | extracted array |
-| Supply, Vref and Vcm current (uA) | 250 at tt | 27.6 | | | extracted array |
-| Vref charge delivered as sampling starts (fC) | 10 | 0.78 | 0.74 | 0.77 | extracted array |
-| Worst group weight error, dac_steps (%) | 2 | -0.75 | -0.54 | +0.91 | extracted array |
-| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.992 | 0.994 | 0.999 | extracted array |
-| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0010 | 0.0008 | extracted array |
-| Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array |
+| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array and latch |
+| Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 1, 1, 0 | | | extracted array and latch |
+| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array and latch |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.476 | 1.704 | 1.294 | extracted array and latch |
+| Supply, Vref and Vcm current (uA) | 250 at tt | 28.5 | | | extracted array and latch |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.79 | 0.74 | 0.63 | extracted array and latch |
+| Worst group weight error, dac_steps (%) | 2 | -0.75 | -0.54 | +0.91 | extracted array and latch |
+| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.992 | 0.994 | 0.999 | extracted array and latch |
+| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0006 | 0.0008 | extracted array and latch |
+| Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array and latch |
 | Array group weight error, worst share of its bound | 1 | 0.39 | 0.32 | 0.47 | extracted array alone |
 | Shortest gap between the sample phases (ns) | 1 | 1.68 | 2.30 | 1.39 | schematic |
 | Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.21 | 0.02 | schematic |
-| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.21 | 0.19 | 0.25 | schematic |
-| Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.31, 0.97 | +0.18, 1.00 | +0.63, 1.28 | schematic |
-| Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 3.21 | 3.16 | 4.47 | schematic |
-| Threshold after a high against a low decision (mV) | 0.586 | +0.005 | +0.005 | +0.019 | schematic |
-| Threshold at the twelfth against the second decision (mV) | 0.586 | -0.005 | +0.001 | +0.003 | schematic |
+| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.21 | 0.18 | 0.25 | extracted latch |
+| Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.32, 0.78 | +0.25, 0.89 | +0.40, 1.03 | extracted latch |
+| Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 2.67 | 2.92 | 3.49 | extracted latch |
+| Threshold after a high against a low decision (mV) | 0.586 | -0.114 | -0.094 | -0.161 | extracted latch |
+| Threshold at the twelfth against the second decision (mV) | 0.586 | -0.005 | -0.006 | -0.004 | extracted latch |
 | Unit capacitor mismatch, 30 draws (sigma, %) | 0.3 | 0.22 | | | kit model |
-| Preamp gain at the latch inputs (dB) | 18.06 | 19.8 | 19.0 | 19.2 | schematic |
-| Preamp bandwidth (MHz) | 30 | 51.6 | 40.9 | 68.4 | schematic |
-| Preamp input capacitance, each top plate (fF) | 240 | 89.1 | 78.5 | 101.8 | schematic |
-| Preamp tail margin (V) | 0 | 0.38 | 0.16 | 0.61 | schematic |
-| Preamp current (uA) | 60 | 23.2 | 15.7 | 32.6 | schematic |
-| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.0007 | 0.0042 | 0.0026 | schematic |
-| Latch delay for 0.5 LSB (ns) | 10 | 1.69 | 4.79 | 1.00 | schematic |
+| Preamp gain at the latch inputs (dB) | 18.06 | 19.6 | 18.8 | 18.9 | extracted latch |
+| Preamp bandwidth (MHz) | 30 | 49.4 | 39.3 | 65.4 | extracted latch |
+| Preamp input capacitance, each top plate (fF) | 240 | 89.1 | 78.5 | 101.8 | extracted latch |
+| Preamp tail margin (V) | 0 | 0.38 | 0.16 | 0.61 | extracted latch |
+| Preamp current (uA) | 60 | 23.2 | 15.7 | 32.6 | extracted latch |
+| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.046 | 0.043 | 0.067 | extracted latch |
+| Latch delay for 0.5 LSB (ns) | 10 | 2.70 | 6.89 | 1.63 | extracted latch |
 | Worst \|DNL\| over 200 mismatch draws (LSB) | 0.7 | 0.175 | 0.159 | 0.201 | model |
 | Worst \|INL\| over 200 mismatch draws (LSB) | 1 | 0.333 | 0.294 | 0.382 | model |
-| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.54 | 60.72 | 60.27 | model |
-| Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
-| Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array |
-| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 99.98 | model |
+| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.58 | 60.78 | 60.25 | model |
+| Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
+| Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
+| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 99.98 | model, schematic latch |
 | Controller bench failures, of 899,958 checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.59, 0.11 | | | OpenROAD, worst of slow and fast |
 
-The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB. The three mismatch draws of the whole converter gave the eight levels exactly, then 151, 453 and 723 for 150, 452 and 722, then 25, 151, 453, 723, 874 and 1000 for 24, 150, 452, 722, 873 and 999. Over 10,000 model columns with the measured offset and their own units, every column at tt and ss and all but two at ff convert the eight levels within 2 LSB (`make column-yield`). The supply current at typical rose from 27.2 to 27.6 uA with the larger latch.
+The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the latch drawn, the three mismatch draws of the whole converter gave 23, 149, 300, 451, 570, 722, 872 and 998 for the eight levels, then 300 for 301 and 872 for 873, then the eight levels exactly. Over 10,000 model columns with the offset measured on the schematic latch and their own units, every column at tt and ss and all but two at ff convert the eight levels within 2 LSB (`make column-yield`). The supply current at typical rose from 27.2 to 28.5 uA, 0.4 uA for the larger latch and 0.9 uA for its drawn wiring. The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
 
 The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18, 21 and 31, the last with the estimated routes between the blocks, which added 0.03 pJ at typical). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
@@ -81,9 +81,15 @@ The layout of the array is shown in the following picture, made by `make png` fr
 
 ![cdac_array layout](doc/cdac_array.png)
 
+The drawn latch (21.2 x 43.9 um, 934 um2) and preamp (88.4 x 75.2 um, 6648 um2) are shown in the following pictures, made by `make png`. Their design and the figures of the latch drawn into the comparator are in the design notes (entry 40).
+
+![strongarm_latch layout](doc/strongarm_latch.png)
+
+![preamp layout](doc/preamp.png)
+
 The controller takes 169 cells and 2004 um2 after the stock OpenROAD flow (sky130hd, 78 s, in the CI run named above). Its worst slack with a 5 % derate is 2.59 ns for setup and 0.43 ns for hold at the slow corner, and 4.18 ns and 0.11 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slowest output at the slow corner, autozero, comes 2.41 ns after the clock, within the 2.48 ns that the controller's bridges take in the whole-circuit benches.
 
-One whole-circuit run of nine conversions on one core took 4 min 54 s and 4 min 58 s with the extracted array, in two runs of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c -j 1` on commit 20c68b6 with nothing else running (the ngspice part of each run, out folders build/runs/time3_extracted and build/runs/time4_extracted, 2026-12-25). Before the offset storage and the routes it took 3 min 40 s, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the aim is missed and the budget is met by 2 s. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI run of commit 7e5456c on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25) took 16 min 42 s on 8 cores, package installation included, and both configurations ended in SIGNOFF PASS. Its figures equal those of the table to the last digit printed.
+One whole-circuit run of nine conversions on one core took 5 min 4 s with the array and the latch extracted (the ngspice part of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c --samples 0 -j 1` on commit 319584b with nothing else running, out folder build/runs/time5_drawn_latch, 2026-12-25), against 4 min 54 s and 4 min 58 s in two runs with the latch on its schematic (commit 20c68b6, out folders build/runs/time3_extracted and build/runs/time4_extracted) and 3 min 40 s before the offset storage and the routes, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the drawn latch takes the run 4 s over the budget in this one measurement. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI run of commit 319584b named above took 18 min 7 s on 8 cores, package installation included. The converter, array and latch configurations ended in SIGNOFF PASS and the preamp's in SIGNOFF OPEN (section 5). An earlier CI run of commit 7e5456c, with the latch on its schematic, took 16 min 42 s.
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
@@ -124,8 +130,8 @@ The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, 
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). `signoff run signoff/strongarm_latch.toml` does the same for the drawn latch with its delay row, and plants the dp and dn reset switches on clk, caught by LVS. `signoff run signoff/preamp.toml` does the same for the drawn preamp with its gain row, and plants a pair finger on the wrong drain strap; its LVS and that fault are open. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
-signoff/pending, which CI prints, is empty: every row of the specification has its bench and is met at every corner it is held at, and every part is built. The stretch energy of 1.5 pJ is missed at ss (1.704 pJ), which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners and the mismatch runs in doc/design_notes.rst.
+signoff/pending, which CI prints, holds two rows, both on the drawn preamp and both for a reason in signoff itself. Signoff extracts the flattened GDS with Magic, and the kit's Magic technology extracts no cap_vpp device, so LVS never finds the preamp's two coupling capacitors (every other device matches) and the preamp's planted fault cannot show as a new LVS failure. The preamp's configuration therefore ends in SIGNOFF OPEN, and no own check stands in for its LVS yet. Every row of the specification has its bench and is met at every corner it is held at. The stretch energy of 1.5 pJ is missed at ss, which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners, the mismatch runs and the drawn comparator cells in doc/design_notes.rst.
