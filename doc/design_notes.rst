@@ -1679,7 +1679,7 @@ worst code errors 1, 1 and 0 LSB.
 
 The drawn latch added about 6 to 10 s to one whole-circuit run on one core:
 5 min 4 s against 4 min 54 s and 4 min 58 s with its schematic (README,
-section 2). Its extracted netlist adds 57 wiring capacitors, which add nodes
-to the matrix and couple the clock to the latch's inner nets, so the solver
-takes more steps at each latch edge. The run is then 4 s over the plan's 5
-minutes. This was measured once and not tuned.
+section 2). The run's netlist then holds 203 wiring capacitors in all, the
+array's and the latch's, and the latch's couple its clock to its inner
+nets. Where the extra time goes was not measured. The run is 4 s over the
+plan's 5 minutes in this one measurement, and nothing was tuned for it.
