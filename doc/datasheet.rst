@@ -116,8 +116,9 @@ characterised. No device of the converter sees more than vdd.
 The figures below hold at the three corners of the operating range: typical
 (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure says
-whether it comes from the whole circuit with the extracted array, from the
-array alone, from a block's schematic or from the kit's model. Limits are
+whether it comes from the whole circuit with the extracted array and latch,
+from the comparator with the extracted latch, from the array alone, from a
+block's schematic or from the kit's model. Limits are
 those of the specification and of the project's own rows.
 
 .. include:: datasheet_characteristics.rst
@@ -180,9 +181,9 @@ stability figure.
 The comparator stores the preamp's offset in every conversion, on a 75 fF
 finger capacitor between each preamp output and the latch, while the top
 switch shorts the inputs. What remains is the latch's offset divided by the
-gain to its inputs, about 9.9 at typical. Its parts at typical, each device
-moved by one sigma of the kit's matching constant, are given in the
-following table (``make offset-sources``, out folder build/runs/src_after).
+gain to its inputs, about 9.9 at typical. Its parts at typical, with the
+latch on its schematic and each device moved by one sigma of the kit's
+matching constant, are given in the following table (``make offset-sources``, out folder build/runs/src_after).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +203,8 @@ following table (``make offset-sources``, out folder build/runs/src_after).
      - 1.077
 
 100 draws at typical (seeds 1 to 100, out folder build/runs/pooled_after)
-gave a mean of +0.14 mV and a sigma of 0.92 mV, none beyond 2.5 LSB. The
+gave a mean of +0.14 mV and a sigma of 0.92 mV with the latch on its
+schematic, none beyond 2.5 LSB. The
 mean and 3 sigma over 30 draws at each corner are in section 5. A column
 whose eight levels convert within 2 LSB is counted as good. Over 10,000
 model columns, each with its own offset drawn from its corner's mean and
@@ -239,3 +241,18 @@ The drawn array is shown in the following figure (``make png``). It measures
 kit's KLayout deck and in Magic's full rules and LVS.
 
 .. image:: cdac_array.png
+
+The drawn latch is shown in the following figure (``make png``). It measures
+21.2 x 43.9 um (934 um2), passes DRC and LVS, and is simulated from its
+extracted netlist in every bench of section 5. Its rows stack along the
+current path, with each pair side by side about the centre line between
+dummies.
+
+.. image:: strongarm_latch.png
+
+The drawn preamp is shown in the following figure (``make png``). It measures
+88.4 x 75.2 um (6648 um2) and passes DRC. Its LVS is open, because the
+sign-off extraction finds no finger capacitor, so section 5 takes the
+preamp from its schematic.
+
+.. image:: preamp.png

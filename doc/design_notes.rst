@@ -1621,8 +1621,9 @@ With the compact latch drawn and the preamp and the other blocks on their
 schematics, the comparator gave the figures in the following table. The
 nominal offset comes from ``signoff sim signoff/cercapsar.toml
 comparator_offset --samples 0`` at each corner on commit 715a008 with the
-layout key added, and the rest from the CI run of commit 319584b, which
-holds that key (seeds 1 to 30 for the draws).
+layout key added, the column yield from the ``make column-yield`` that
+``make datasheet`` ran first on commit 16f195c, and the rest from the CI run
+of commit 319584b, which holds that key (seeds 1 to 30 for the draws).
 
 .. list-table::
    :header-rows: 1
@@ -1667,6 +1668,10 @@ holds that key (seeds 1 to 30 for the draws).
      - 28.5
      -
      -
+   * - Column yield, 10,000 model columns (%)
+     - 100.00
+     - 100.00
+     - 100.00
 
 Every row holds. Against the schematic latch, the drawn one gave a lower
 offset sigma at every corner, a slower decision (6.89 against 4.79 ns at

@@ -33,7 +33,7 @@ No amplifier in the converter has feedback, and no block biases itself. The prea
 
 ## 2 Results
 
-The figures in the following table were made by the CI run of commit 319584b on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25), from the spec/values.csv of signoff/cercapsar.toml and the flow bench's log. Every bench ran with the array and the latch extracted from their layouts, and with the preamp and the other blocks on their schematics. The offset's 30 draws are signoff's seeds 1 to 30 at each corner, and the column yield comes from `make column-yield` on commit 7eb1e7a, with the latch on its schematic.
+The figures in the following table were made by the CI run of commit 319584b on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25), from the spec/values.csv of signoff/cercapsar.toml and the flow bench's log. Every bench ran with the array and the latch extracted from their layouts, and with the preamp and the other blocks on their schematics. The offset's 30 draws are signoff's seeds 1 to 30 at each corner, and the column yield comes from the `make column-yield` that `make datasheet` ran first on commit 16f195c, with the latch drawn.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
@@ -68,12 +68,12 @@ The figures in the following table were made by the CI run of commit 319584b on 
 | Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.58 | 60.78 | 60.25 | model |
 | Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
 | Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
-| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 99.98 | model, schematic latch |
+| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 100.00 | model, extracted latch |
 | Controller bench failures, of 899,958 checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.59, 0.11 | | | OpenROAD, worst of slow and fast |
 
-The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the latch drawn, the three mismatch draws of the whole converter gave 23, 149, 300, 451, 570, 722, 872 and 998 for the eight levels, then 300 for 301 and 872 for 873, then the eight levels exactly. Over 10,000 model columns with the offset measured on the schematic latch and their own units, every column at tt and ss and all but two at ff convert the eight levels within 2 LSB (`make column-yield`). The supply current at typical rose from 27.2 to 28.5 uA, 0.4 uA for the larger latch and 0.9 uA for its drawn wiring. The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
+The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the latch drawn, the three mismatch draws of the whole converter gave 23, 149, 300, 451, 570, 722, 872 and 998 for the eight levels, then 300 for 301 and 872 for 873, then the eight levels exactly. Over 10,000 model columns with the offset measured on the drawn latch and their own units, every column converts the eight levels within 2 LSB at every corner (`make column-yield`). With the latch on its schematic, two columns at ff missed, by 3 LSB at level 722 (design notes, entry 37). The supply current at typical rose from 27.2 to 28.5 uA, 0.4 uA for the larger latch and 0.9 uA for its drawn wiring. The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
 
 The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18, 21 and 31, the last with the estimated routes between the blocks, which added 0.03 pJ at typical). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
