@@ -59,14 +59,18 @@ draw-%:
 	@test -s build/layout/$*.gds || { tail -5 build/layout/draw_$*.log; exit 1; }
 
 layout: draw
-	$(foreach cell,$(LAYOUT_CELLS),signoff run signoff/$(cell).toml --only drc,lvs;)
+	$(foreach cell,$(LAYOUT_CELLS),signoff run signoff/$(cell).toml --only drc,lvs &&) true
+
+# The cells that the converter takes from their layouts. The preamp's LVS is
+# open, so it stays on its schematic.
+PEX_CELLS := cdac_array strongarm_latch
 
 pex: all
-	$(foreach cell,$(LAYOUT_CELLS),signoff extract signoff/$(cell).toml $(cell);)
+	$(foreach cell,$(PEX_CELLS),signoff extract signoff/$(cell).toml $(cell) &&) true
 	signoff sim $(CONFIG) convert --corner tt_1v80_27c --samples 0
 
 png: draw
-	$(foreach cell,$(LAYOUT_CELLS),$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/$(cell).gds doc/$(cell).png;)
+	$(foreach cell,$(LAYOUT_CELLS),$(KLAYOUT_PYTHON) layout/cdac_array_png.py build/layout/$(cell).gds doc/$(cell).png &&) true
 
 # ------------------------------------------------------------------------------
 # Controller through OpenROAD

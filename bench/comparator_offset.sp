@@ -102,7 +102,7 @@ reset
 * threshold is read at the top plates at the latch edge, so the array coupling
 * drops out. The step is held at 50 ps because regeneration takes a few
 * hundred ps. At 0.2 ns the decisions near the threshold came out in no
-* order, and 20 ps moved the offset of four draws by 0.1 mV at most for twice
+* order, and 20 ps moved the offset of four draws by 0.13 mV at most for twice
 * the run time.
 
 while const.n < 12

@@ -152,27 +152,19 @@ def test_routes_add_up(tmp_path):
     assert figures["total_pj"] == pytest.approx(array_energy.energy(network), rel=1e-9)
 
 
-def test_route_to_another_net_fails(tmp_path):
-    path = converter(tmp_path, "cw_p7 p7 vinp 5f")
+@pytest.mark.parametrize("line", [
+    "cw_p7 p7 vinp 5f",     # route to another net
+    "cw_p7 p7 vss five",    # garbled value
+    "cw_vinp vinp vss 30f", # no route on a plate net
+])
+def test_bad_routes_fail(tmp_path, line):
     with pytest.raises(MeasureError):
-        array_energy.read_routes(path)
-
-
-def test_garbled_route_fails(tmp_path):
-    path = converter(tmp_path, "cw_p7 p7 vss five")
-    with pytest.raises(MeasureError):
-        array_energy.read_routes(path)
+        array_energy.read_routes(converter(tmp_path, line))
 
 
 def test_missing_converter_cell_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt preamp inp inn\ncload inp inn 40f\n.ends preamp\n")
-    with pytest.raises(MeasureError):
-        array_energy.read_routes(path)
-
-
-def test_converter_without_routes_fails(tmp_path):
-    path = converter(tmp_path, "cw_vinp vinp vss 30f")
     with pytest.raises(MeasureError):
         array_energy.read_routes(path)
 

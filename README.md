@@ -109,9 +109,9 @@ The following commands are the usual ones.
 | `make typ` | One whole-circuit transient at typical: nine conversions, the eight levels against their ideal codes |
 | `make corners` | The same at tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c |
 | `make mc SEED=7` | The comparator-offset and unit-capacitor benches over 30 mismatch draws at each corner |
-| `make layout` | Draws the array into build/layout and runs its DRC and LVS through signoff |
-| `make pex` | Extracts the array and runs convert at typical on it |
-| `make png` | Draws the array and remakes doc/cdac_array.png |
+| `make layout` | Draws the array, the preamp and the latch into build/layout and runs their DRC and LVS through signoff |
+| `make pex` | Extracts the array and the latch and runs convert at typical on them |
+| `make png` | Draws the three cells and remakes their pictures in doc/ |
 | `make crossings` | Each block's shortest bench and convert at the crossing corners of sweep/crossings.toml, recorded in build/crossings whether they pass or fail |
 | `make mc-convert` | convert at typical with three mismatch draws, recorded in build/mc_convert |
 | `make driver-overlap` | Break-before-make of the group 0 and LSB-down drivers at each corner, recorded in build/driver_overlap |
