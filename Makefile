@@ -53,7 +53,7 @@ draw: $(addprefix draw-,$(LAYOUT_CELLS))
 
 draw-%:
 	@mkdir -p build/layout
-	rm -f build/layout/$*.gds
+	rm -f build/layout/$*.gds build/layout/$*.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 		</dev/null >draw_$*.log 2>&1
 	@test -s build/layout/$*.gds || { tail -5 build/layout/draw_$*.log; exit 1; }
@@ -61,8 +61,9 @@ draw-%:
 layout: draw
 	$(foreach cell,$(LAYOUT_CELLS),signoff run signoff/$(cell).toml --only drc,lvs &&) true
 
-# The cells that the converter takes from their layouts. The preamp's LVS is
-# open, so it stays on its schematic.
+# The cells that the converter takes from signoff's extraction. The preamp's
+# netlist, with the kit's capacitor cells kept as devices, is written by
+# make draw-preamp (signoff/pending, preamp:lvs).
 PEX_CELLS := cdac_array strongarm_latch
 
 pex: all

@@ -43,7 +43,7 @@ vdd_src vdd 0 {vdd}
 .include $ROOT/bench/converter.inc
 
 * nine conversions, and the last one's window and code
-.tran 2n {10*tconv-5/fclk}
+.tran 2n {10*tconv-5/fclk} 0 10n
 
 .control
 set num_threads=1

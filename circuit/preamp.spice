@@ -18,11 +18,12 @@
 xmpd   bias  bias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=20  l=4 nf=4
 +      ad=2.9   as=4.35  pd=21.16  ps=31.74
 
-* bias resistor, 4 x 100 um
-xrb1   bias  rb1   vss   sky130_fd_pr__res_high_po w=0.35 l=100
-xrb2   rb1   rb2   vss   sky130_fd_pr__res_high_po w=0.35 l=100
-xrb3   rb2   rb3   vss   sky130_fd_pr__res_high_po w=0.35 l=100
-xrb4   rb3   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=100
+* bias resistor, 4 x 62.5 um: 1.6 times the first cut's current, for the
+* bandwidth that the drawn drains' wiring takes (design notes, entry 41)
+xrb1   bias  rb1   vss   sky130_fd_pr__res_high_po w=0.35 l=62.5
+xrb2   rb1   rb2   vss   sky130_fd_pr__res_high_po w=0.35 l=62.5
+xrb3   rb2   rb3   vss   sky130_fd_pr__res_high_po w=0.35 l=62.5
+xrb4   rb3   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=62.5
 
 * tail, 6 x diode
 xmpt   tail  bias  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=24
@@ -50,10 +51,10 @@ xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
 * drain room and 14.8 dB of gain. Body effect lifts the sources and restores
 * the room.
 
-xmpp   drain_n inp  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=30  l=1 nf=6
-+      ad=4.35  as=5.8   pd=31.74  ps=42.32
-xmpn   drain_p inn  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=30  l=1 nf=6
-+      ad=4.35  as=5.8   pd=31.74  ps=42.32
+xmpp   drain_n inp  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=42  l=1 nf=6
++      ad=6.09  as=8.12  pd=43.74  ps=58.32
+xmpn   drain_p inn  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=42  l=1 nf=6
++      ad=6.09  as=8.12  pd=43.74  ps=58.32
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -64,13 +65,13 @@ xmpn   drain_p inn  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=30  l=1 nf=6
 * difference of two mirrored currents, which still tracks the ratio of load
 * to bias resistor. L = 4 keeps the sinks above 5 Mohm.
 
-xmbp   drain_p nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
-+      ad=0.58  as=0.58  pd=5.16   ps=5.16
-xmbn   drain_n nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=3
-+      ad=0.58  as=0.58  pd=5.16   ps=5.16
+xmbp   drain_p nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=2
++      ad=0.435 as=0.87  pd=3.58   ps=7.16
+xmbn   drain_n nbias vss   vss   sky130_fd_pr__nfet_01v8     w=3   l=4 nf=2
++      ad=0.435 as=0.87  pd=3.58   ps=7.16
 
-xrlp   drain_p vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
-xrln   drain_n vss   vss   sky130_fd_pr__res_high_po w=0.35 l=130
+xrlp   drain_p vss   vss   sky130_fd_pr__res_high_po w=0.35 l=81
+xrln   drain_n vss   vss   sky130_fd_pr__res_high_po w=0.35 l=81
 
 * ------------------------------------------------------------------------------
 * Output clamp

@@ -15,23 +15,24 @@
 set mirror_y1   0.0      ;# tail and bias mirror, two rows
 set mirror_y2  -7.5
 set pair_y    -17.0
-set sink_y    -24.5
-set load_y    -36.5
-set rbias_y   -48.0
-set cap_y     -68.0      ;# lower edge of the coupling capacitors
-set zero_y    -60.5      ;# autozero switches
+set sink_y    -25.5
+set load_y    -37.5
+set rbias_y   -49.0
+set cap_y     -69.0      ;# lower edge of the coupling capacitors
+set zero_y    -61.5      ;# autozero switches
 
 set edge       44.2
 set nwell_x    39.6
 set tap_x      38.5
-set cap_x      39.3      ;# outer edge of each coupling capacitor
+set cap_x      26.8      ;# outer edge of each coupling capacitor
 set cap_size   11.41
 set cap_height 11.69
 
-# side channels, one m1 trunk per net
+# one m1 trunk per net: the drains' just outside the pair, sinks, loads and
+# capacitors, the others in the side channels
 set trunk_x [dict create \
-    drain_p -40.4  bias  -41.2  tail -42.0  vss_l -42.8  vdd_l -43.6 \
-    drain_n  40.4  nbias  41.2              vss_r  42.8  vdd_r  43.6]
+    drain_p -14.5  bias  -41.2  tail -42.0  vss_l -42.8  vdd_l -43.6 \
+    drain_n  14.5  nbias  41.2              vss_r  42.8  vdd_r  43.6]
 
 set trunk_width 0.3
 set bar_width   0.4
@@ -236,8 +237,8 @@ foreach row_y [list $mirror_y1 $mirror_y2] order $mirror_order {
 # stand on their own diffusion, one finger each, tied to vdd.
 
 set pair_order {a b b a a b b a a b b a}
-set pair [mos_row sky130_fd_pr__pfet_01v8_lvt 5 1 12 0 $pair_y top]
-set pair_bar [dict create vdd 1.8 tail 0.6 drain_n -0.6 drain_p -1.8 inn 3.6 inp 4.4]
+set pair [mos_row sky130_fd_pr__pfet_01v8_lvt 7 1 12 0 $pair_y top]
+set pair_bar [dict create vdd 1.8 tail 0.6 drain_n -0.6 drain_p -1.8 inn 4.6 inp 5.4]
 proc pair_bar_y {net} {
     global pair_y pair_bar
     return [expr {$pair_y + [dict get $pair_bar $net]}]
@@ -266,7 +267,7 @@ bar [pair_bar_y inn] [expr {[gate_x $pair 1] - 0.2}] $edge
 set pair_end [expr {[stripe_x $pair 12] + 0.145}]
 set dummy_x [expr {$pair_end + 0.3 + 0.79}]
 foreach sign {-1 1} trunk {vdd_l vdd_r} {
-    set dummy [mos_row sky130_fd_pr__pfet_01v8_lvt 5 1 1 [expr {$sign * $dummy_x}] $pair_y top]
+    set dummy [mos_row sky130_fd_pr__pfet_01v8_lvt 7 1 1 [expr {$sign * $dummy_x}] $pair_y top]
     stripe_to $dummy 0 [pair_bar_y vdd]
     stripe_to $dummy 1 [pair_bar_y vdd]
     gate_to_outer $dummy 0 $sign
@@ -278,9 +279,9 @@ foreach sign {-1 1} trunk {vdd_l vdd_r} {
 # ------------------------------------------------------------------------------
 
 set nwell_top    [expr {$mirror_y1 + 5.2}]
-set nwell_bottom [expr {$pair_y - 4.2}]
+set nwell_bottom [expr {$pair_y - 5.2}]
 rect nwell -$nwell_x $nwell_bottom $nwell_x $nwell_top
-foreach ty [list [expr {$mirror_y1 + 4.25}] [expr {$pair_y - 3.25}]] {
+foreach ty [list [expr {$mirror_y1 + 4.25}] [expr {$pair_y - 4.25}]] {
     tap nsub -$tap_x [expr {$ty - 0.35}] $tap_x [expr {$ty + 0.35}]
     bar $ty [dict get $trunk_x vdd_l] [dict get $trunk_x vdd_r]
     rect via1 [expr {-$tap_x + 0.3}] [expr {$ty - 0.16}] [expr {$tap_x - 0.3}] [expr {$ty + 0.16}]
@@ -288,7 +289,7 @@ foreach ty [list [expr {$mirror_y1 + 4.25}] [expr {$pair_y - 3.25}]] {
     tie vdd_r $ty
 }
 set vdd_top [expr {$mirror_y1 + 4.25}]
-set vdd_bottom [expr {$pair_y - 3.25}]
+set vdd_bottom [expr {$pair_y - 4.25}]
 bar $vdd_top -$edge [dict get $trunk_x vdd_l]
 
 set ptap_y [expr {$nwell_bottom - 1.2}]
@@ -301,9 +302,10 @@ tie vss_r $ptap_y
 # ------------------------------------------------------------------------------
 # Sinks and their bias diode
 # ------------------------------------------------------------------------------
-# The sinks take the pair's ABBA order on twelve fingers of 0.5/4, A being
-# xmbn (drain_n) and B xmbp (drain_p), so that both sides of the load share
-# one centroid.
+# The sinks are one ABBA row of four fingers of 1.5/4, A being xmbn
+# (drain_n) and B xmbp (drain_p), so that both sides of the load share one
+# centroid. Four wide fingers rather than twelve narrow ones keep the row
+# inside the drain trunks and the drain bars short (design notes, entry 41).
 
 set sink_bar [dict create vss -1.1 drain_n -1.9 drain_p -2.7]
 proc sink_bar_y {net} {
@@ -311,32 +313,35 @@ proc sink_bar_y {net} {
     return [expr {$sink_y + [dict get $sink_bar $net]}]
 }
 
-set sinks [mos_row sky130_fd_pr__nfet_01v8 0.5 4 12 0 $sink_y top]
-for {set i 1} {$i < 12} {incr i 2} { stripe_to $sinks $i [sink_bar_y vss] }
-for {set i 0} {$i <= 12} {incr i 2} {
-    set side [lindex $pair_order [expr {min($i, 11)}]]
+set sink_order {a b b a}
+set sinks [mos_row sky130_fd_pr__nfet_01v8 1.5 4 4 0 $sink_y top]
+for {set i 1} {$i < 4} {incr i 2} { stripe_to $sinks $i [sink_bar_y vss] }
+for {set i 0} {$i <= 4} {incr i 2} {
+    set side [lindex $sink_order [expr {min($i, 3)}]]
     stripe_to $sinks $i [sink_bar_y [expr {$side eq "a" ? "drain_n" : "drain_p"}]]
 }
 
-# The diode's gate contacts line up with the sinks', so that one m1 bar
-# carries nbias over both.
+# The diode sits outside the drain_n trunk, its gate contacts in line with
+# the sinks'; an m2 bar carries nbias from one gate bar to the other over
+# the trunk.
 set diode_y [expr {[dict get $sinks pad_y] - 0.5 - 0.275}]
-set diode [mos_row sky130_fd_pr__nfet_01v8 1 4 2 32.0 $diode_y top]
+set diode [mos_row sky130_fd_pr__nfet_01v8 1 4 2 22.0 $diode_y top]
 stripe_to $diode 0 [sink_bar_y vss]
 stripe_to $diode 2 [sink_bar_y vss]
 set dx [stripe_x $diode 1]
 rect metal1 [expr {$dx - 0.115}] [expr {$diode_y + 0.3}] [expr {$dx + 0.115}] [dict get $diode pad_y]
 
-set gx1 [lindex [gate_bar $sinks 0 11] 0]
+set sx2 [lindex [gate_bar $sinks 0 3] 1]
 set gx2 [lindex [gate_bar $diode 0 1] 1]
-rect metal1 $gx1 [expr {[dict get $sinks pad_y] - 0.115}] $gx2 [expr {[dict get $sinks pad_y] + 0.115}]
+via [expr {$sx2 - 0.3}] [dict get $sinks pad_y]
 via [expr {$gx2 - 0.3}] [dict get $sinks pad_y]
-to_trunk nbias [dict get $sinks pad_y] [expr {$gx2 - 0.3}]
+to_trunk nbias [dict get $sinks pad_y] [expr {$sx2 - 0.3}]
 
 bar [sink_bar_y vss] [dict get $trunk_x vss_l] [dict get $trunk_x vss_r]
 tie vss_l [sink_bar_y vss]
 tie vss_r [sink_bar_y vss]
-to_trunk drain_p [sink_bar_y drain_p] [expr {[stripe_x $sinks 10] + 0.2}]
+# drain_p's bar reaches on to the right-hand clamp's inner stripe
+to_trunk drain_p [sink_bar_y drain_p] 1.5
 to_trunk drain_n [sink_bar_y drain_n] [expr {[stripe_x $sinks 0] - 0.2}]
 
 # ------------------------------------------------------------------------------
@@ -365,8 +370,8 @@ foreach sign {-1 1} outer {drain_p drain_n} inner {drain_n drain_p} {
 # one, goes in m2.
 
 set strip_pitch 0.83
-set load_l      32.5
-set rbias_l     33.33     ;# twelve make 400 um
+set load_l      20.25
+set rbias_l     20.83     ;# twelve make 250 um
 
 proc strip_y {centre count k} {
     global strip_pitch
@@ -450,7 +455,8 @@ strip_to $rbias_l -1 [rbias_y_of 11] vss_l
 # ------------------------------------------------------------------------------
 # The kit's cell has c0 on its outer m1 ring and m2 quadrants, and c1 on an
 # m2 cross whose arms reach the middle of each side (0.27 wide). The N side
-# is the mirror image, so that both drains see the same capacitance.
+# is the mirror image, so that both drains see the same capacitance. Each
+# drain trunk meets its capacitor's inner side.
 
 # The kit's generator for this fixed device only instances its cell.
 set cap_cell sky130_fd_pr__cap_vpp_11p5x11p7_m1m2_noshield
@@ -460,7 +466,8 @@ place $cap_cell $cap_x $cap_y h
 set arm_y [expr {$cap_y + 5.845}]
 foreach sign {-1 1} net {drain_p drain_n} {
     set tx [dict get $trunk_x $net]
-    rect metal2 $tx [expr {$arm_y - 0.135}] [expr {$sign * ($cap_x - 0.1)}] [expr {$arm_y + 0.135}]
+    set cx [expr {$sign * ($cap_x - $cap_size + 0.1)}]
+    rect metal2 $tx [expr {$arm_y - 0.135}] $cx [expr {$arm_y + 0.135}]
     tie $net $arm_y
 }
 
@@ -504,12 +511,35 @@ bar $foot_y -$edge [dict get $trunk_x vss_l]
 # ------------------------------------------------------------------------------
 # Trunks
 # ------------------------------------------------------------------------------
+# The n-well and substrate taps under the pair span the cell in m1; each
+# leaves a gap where a drain trunk crosses, and its m2 bar carries the net
+# over the gap.
 
+foreach ty [list $vdd_bottom $ptap_y] {
+    foreach net {drain_p drain_n} {
+        set x [dict get $trunk_x $net]
+        box values [expr {$x - 0.6}]um [expr {$ty - 0.5}]um [expr {$x + 0.6}]um [expr {$ty + 0.5}]um
+        erase metal1
+        erase mcon
+        erase via1
+    }
+}
+
+
+# The inner nets that the benches reach (preamp_ac's tail and drains,
+# comparator_noise's drains) and the two bias nets carry labels, so that
+# extraction keeps the schematic's names for them.
+set inner_nets {drain_p drain_n tail bias nbias}
 dict for {net ys} $trunk_span {
     set x [dict get $trunk_x $net]
     set h [expr {$trunk_width / 2}]
     rect metal1 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$net in $inner_nets} {
+        set y [tcl::mathfunc::min {*}$ys]
+        box values [expr {$x - $h}]um [expr {$y - 0.2}]um [expr {$x + $h}]um [expr {$y + 0.2}]um
+        label $net c metal1
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -540,4 +570,33 @@ bar_pin vss      $foot_y -$edge $left 8
 select top cell
 puts "preamp: [box width] x [box height] (internal units of 5 nm)"
 gds write preamp
+
+# ------------------------------------------------------------------------------
+# Extraction with the kit's coupling capacitors kept as devices
+# ------------------------------------------------------------------------------
+# The kit's Magic technology extracts no cap_vpp device: in a flattened
+# layout the capacitor's fingers are only wiring. Here every generated
+# transistor and resistor cell is flattened into the preamp, while the two
+# capacitor cells stay the kit's own subcells, whose property "device
+# primitive" makes ext2spice write them as cap_vpp instances (blackbox).
+# The result, preamp.spice beside the GDS, is what the converter simulates
+# (extracted = in the configurations); signoff matches it to the schematic.
+
+foreach inst [cellname list childinst preamp] {
+    if {![string match ${cap_cell}_* $inst]} {
+        flatten -doinplace $inst
+    }
+}
+select top cell
+extract do local
+extract no resistance
+extract all
+ext2spice cthresh 0
+ext2spice hierarchy on
+ext2spice blackbox on
+ext2spice format ngspice
+# parallel fingers of one device as one instance with m, their areas shared
+ext2spice merge conservative
+ext2spice -o preamp.spice
+foreach f [glob -nocomplain *.ext] { file delete $f }
 quit -noprompt
