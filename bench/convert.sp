@@ -42,7 +42,10 @@ vdd_src vdd 0 {vdd}
 .include $ROOT/circuit/sar_adc.spice
 .include $ROOT/bench/converter.inc
 
-* nine conversions, and the last one's window and code
+* nine conversions, and the last one's window and code. The step is left to
+* the error control up to 10 ns, not the 2 ns that the print step sets by
+* default: the same codes and energy, in about 20 % less time (design notes,
+* entry 41).
 .tran 2n {10*tconv-5/fclk} 0 10n
 
 .control

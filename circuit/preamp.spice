@@ -39,10 +39,11 @@ xmnd   nbias nbias vss   vss   sky130_fd_pr__nfet_01v8     w=2   l=4 nf=2
 * Input pair
 * ------------------------------------------------------------------------------
 * The pair is kept small because its gate capacitance sits on the top plates
-* and changes with the residue, which skews the weights of the array. At
-* 30/1 each input adds 79 to 102 fF over the corners (preamp_ac, Miller
-* included, limit 240 fF). Its own offset is stored on the coupling
-* capacitors, so the width is set by gain alone: 19.0 to 19.8 dB.
+* and changes with the residue, which skews the weights of the array. Its
+* own offset is stored on the coupling capacitors, so the width is set by
+* gain alone. At 1.6 times the first cut's current a 30/1 pair gave 18.1 dB
+* at ss, and 42/1 restores about 19 dB. Drawn, each input then takes 148 to
+* 183 fF over the corners (preamp_ac, Miller included, limit 240 fF).
 * L = 0.5 gave 18.0 dB at ff, because its output resistance came down to the
 * order of the load.
 
@@ -60,7 +61,7 @@ xmpn   drain_p inn  tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=42  l=1 nf=6
 * Loads
 * ------------------------------------------------------------------------------
 * NMOS sinks at 1.5 x the sink bias take about half of each pair current, so
-* the poly loads can be 130 kohm at a drain common mode near 0.55 V. Gain
+* the poly loads can be 81 kohm at a drain common mode near 0.5 V. Gain
 * follows the load, while the common mode follows the load times the
 * difference of two mirrored currents, which still tracks the ratio of load
 * to bias resistor. L = 4 keeps the sinks above 5 Mohm.
