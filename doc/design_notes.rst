@@ -1688,3 +1688,112 @@ section 2). The run's netlist then holds 203 wiring capacitors in all, the
 array's and the latch's, and the latch's couple its clock to its inner
 nets. Where the extra time goes was not measured. The run is 4 s over the
 plan's 5 minutes in this one measurement, and nothing was tuned for it.
+
+41. The preamp drawn into the converter
+=======================================
+
+**Its extraction.** Signoff extracts the flattened GDS, where the kit's
+Magic technology sees the two cap_vpp capacitors only as wiring (entry
+40). The kit's own cell of the capacitor carries the property "device
+primitive", so layout/preamp.tcl now also extracts the cell it has just
+drawn: every generated transistor and resistor cell is flattened into the
+preamp, the two capacitor cells stay the kit's subcells, and ext2spice
+(blackbox on) writes them as cap_vpp instances beside the wiring. It writes
+build/layout/preamp.spice beside the GDS, with parallel fingers merged into
+one instance with m (merge conservative, which keeps their total areas).
+Both configurations name that netlist with ``extracted =``, and signoff's
+pex check matches it to the schematic and holds it to at least half of
+Magic's capacitance. The flat LVS still finds every device but the two
+capacitors, so preamp:lvs stays in signoff/pending with a reason that
+starts with tool, and the match of the project's own extraction stands in.
+The inner nets that benches reach (drain_p, drain_n, tail) and the two bias
+nets carry labels, so the netlist keeps the schematic's names.
+
+The planted fault preamp_pair_drain_swapped is now found by that match (6
+PMOS devices against 5), but signoff reports a netlist that does not match
+as an error of the check, and its fault check counts only a pass turned to
+a fail, so the fault stays open (preamp:faults). A second fault,
+preamp_load_segment_short (each load segment one fifth short), was added to
+see whether the gain row would catch a slip that a match of resistor sizes
+might pass. The match compares resistor lengths too (64.8 against 81 um)
+and ends in the same error, so it stays in as a second listed miss.
+
+**Bandwidth.** On the first drawn cut (commit 0b47339 with the route above)
+preamp_ac gave 22.4 MHz at tt_1v80_27c against the row's 30 MHz, with 19.3
+dB and 124 fF of input capacitance. Taking the drains' wiring capacitors out
+of that netlist gave 44.2 MHz, so the wiring alone halved the bandwidth:
+27.4 fF on drain_p and 31.6 fF on drain_n, 5.1 fF of it between them,
+against about 25 fF of device capacitance. The drains ran in m2 bars from
+the pair and from a 51 um wide sink row out to m1 trunks at the cell's
+edges, 40 um from the centre. Three attempts, each run with ``signoff sim
+signoff/cercapsar.toml preamp_ac`` at the three corners (bandwidth in MHz,
+tt/ss/ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bandwidth
+     - Gain (dB)
+     - Drain wiring, p/n (fF)
+   * - First cut: 23 uA at tt, 30/1 pair, 130 kohm loads (tt only)
+     - 22.4
+     - 19.3
+     - 27.4 / 31.6
+   * - 1.6 times the current (bias 4 x 62.5 um), 42/1 pair, 81 kohm loads,
+       same floorplan
+     - 31.8 / 27.1 / 38.3
+     - 19.3 / 18.4 / 18.9
+     - 29.1 / 34.1
+   * - As above, drain trunks 14.5 um from the centre, sinks as four
+       fingers of 1.5/4, capacitors moved in to meet the trunks
+     - 39.0 / 32.8 / 47.3
+     - 19.4 / 18.5 / 19.2
+     - 18.3 / 22.8
+
+The circuit change was sized on the schematic with the first cut's wiring
+added as capacitors in a copy of the preamp (22 fF to ground on each drain
+and 5 fF between them, 25.4 MHz at tt against 22.4 drawn). With that
+wiring, 1.6 times the current with the 30/1 pair gave 18.1 dB at ss, so
+the pair grew to 42/1 (a 48/1 pair gave 153 fF on the schematic at ff). The
+current of 34.6, 23.2 and 48.5 uA stays inside the 60 uA budget, and the
+converter's supply current at typical rose from 28.5 to 40.0 uA (limit
+250). Merging the parallel fingers moved the bandwidth at tt from 39.0 to
+39.7 MHz. The figures with every block in place are those of the README's
+results table.
+
+What the larger preamp changed elsewhere, at tt_1v80_27c with ``signoff
+sim`` on commit 8f0e894: input capacitance 165 fF (89 before; the wider
+pair, and the drawn drain-to-gate coupling of 2.5 fF, times the gain),
+dac_weight -1.52 % (-0.75 before; -1.07 % at ss and -1.06 % at ff, limit
+2 %), comparator noise 0.156 mV (0.205), offset \|mean\| + 3 sigma 2.41 mV
+over 30 draws (2.67), threshold after a high against a low decision -0.110
+mV (-0.114), overload recovery 0.063 LSB (0.046). The drain common mode at
+ss fell from 0.41 to 0.34 V, because the sinks went from 0.5 um to 1.5 um
+fingers, whose narrow-width shift is smaller.
+
+drain_n then carried 4.5 fF more wiring than drain_p, because the pair's
+and the sinks' ABBA rows both put drain_n's stripes at the ends, so its bars
+ran the whole rows. The sinks are now BAAB, which gives drain_p the ends of
+the sink row: 19.5 against 21.5 fF, and 39.7, 33.3 and 48.2 MHz at
+tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c (preamp_ac on commit 9c0e3f1's
+parent, with the layout of this change). Of the 2 fF left, 1.9 fF is
+drain_n's coupling to vdd, whose place in the layout was not found.
+
+**Run time.** With the preamp extracted, one whole-circuit run took 324 s
+of ngspice time with its fingers unmerged and 316 s merged (convert at
+tt_1v80_27c, --samples 0, nothing else running, out folders outside the
+project, not kept), against 304 s
+with the latch alone drawn (entry 40). Merging took the preamp's instances
+from 92 to 38. The bench's transient had its largest step set by the 2 ns
+print step, ngspice's default. Left to the error control up to 10 ns
+(reltol 1e-4 throughout), the same run gave the same eight codes, the same
+energy (1.4863 pJ) and supply current (40.049 against 40.048 uA), in 257 s
+against 285 s for the 2 ns run repeated beside it. The sample charge read
+0.688 against 0.698 fC (limit 10), but it moves by as much between repeated
+runs of one netlist (0.674 and 0.698 fC at 2 ns, 0.688 and 0.664 fC at
+10 ns), which was not traced. With nothing else running, the run on commit
+1e41253 took 257 s of ngspice time, 4 min 17 s (out folder
+build/runs/time6_drawn_preamp), within the plan's 5 minutes and its
+4.5-minute aim. The time is read as the span from the run's command file
+to its last data file, as for entry 40.

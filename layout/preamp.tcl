@@ -302,10 +302,13 @@ tie vss_r $ptap_y
 # ------------------------------------------------------------------------------
 # Sinks and their bias diode
 # ------------------------------------------------------------------------------
-# The sinks are one ABBA row of four fingers of 1.5/4, A being xmbn
-# (drain_n) and B xmbp (drain_p), so that both sides of the load share one
-# centroid. Four wide fingers rather than twelve narrow ones keep the row
-# inside the drain trunks and the drain bars short (design notes, entry 41).
+# The sinks are one row of four fingers of 1.5/4 in the order BAAB, A being
+# xmbn (drain_n) and B xmbp (drain_p), so that both sides of the load share
+# one centroid. Four wide fingers rather than twelve narrow ones keep the row
+# inside the drain trunks and the drain bars short. BAAB, against the pair's
+# ABBA, gives the end stripes and the longer bar to drain_p here and to
+# drain_n in the pair, so that the two drains carry about the same wiring
+# (design notes, entry 41).
 
 set sink_bar [dict create vss -1.1 drain_n -1.9 drain_p -2.7]
 proc sink_bar_y {net} {
@@ -313,7 +316,7 @@ proc sink_bar_y {net} {
     return [expr {$sink_y + [dict get $sink_bar $net]}]
 }
 
-set sink_order {a b b a}
+set sink_order {b a a b}
 set sinks [mos_row sky130_fd_pr__nfet_01v8 1.5 4 4 0 $sink_y top]
 for {set i 1} {$i < 4} {incr i 2} { stripe_to $sinks $i [sink_bar_y vss] }
 for {set i 0} {$i <= 4} {incr i 2} {
@@ -340,9 +343,9 @@ to_trunk nbias [dict get $sinks pad_y] [expr {$sx2 - 0.3}]
 bar [sink_bar_y vss] [dict get $trunk_x vss_l] [dict get $trunk_x vss_r]
 tie vss_l [sink_bar_y vss]
 tie vss_r [sink_bar_y vss]
-# drain_p's bar reaches on to the right-hand clamp's inner stripe
-to_trunk drain_p [sink_bar_y drain_p] 1.5
-to_trunk drain_n [sink_bar_y drain_n] [expr {[stripe_x $sinks 0] - 0.2}]
+# drain_n's bar reaches on to the left-hand clamp's inner stripe
+to_trunk drain_p [sink_bar_y drain_p] [expr {[stripe_x $sinks 4] + 0.2}]
+to_trunk drain_n [sink_bar_y drain_n] -1.5
 
 # ------------------------------------------------------------------------------
 # Output clamp
