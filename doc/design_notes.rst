@@ -1776,8 +1776,8 @@ drain_n then carried 4.5 fF more wiring than drain_p, because the pair's
 and the sinks' ABBA rows both put drain_n's stripes at the ends, so its bars
 ran the whole rows. The sinks are now BAAB, which gives drain_p the ends of
 the sink row: 19.5 against 21.5 fF, and 39.7, 33.3 and 48.2 MHz at
-tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c (preamp_ac on commit 9c0e3f1's
-parent, with the layout of this change). Of the 2 fF left, 1.9 fF is
+tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c (``signoff sim`` of preamp_ac,
+with the layout of commit 177ee36). Of the 2 fF left, 1.9 fF is
 drain_n's coupling to vdd, whose place in the layout was not found.
 
 **Run time.** With the preamp extracted, one whole-circuit run took 324 s
