@@ -181,8 +181,9 @@ stability figure.
 The comparator stores the preamp's offset in every conversion, on a 75 fF
 finger capacitor between each preamp output and the latch, while the top
 switch shorts the inputs. What remains is the latch's offset divided by the
-gain to its inputs, about 9.9 at typical. Its parts at typical, with the
-latch on its schematic and each device moved by one sigma of the kit's
+gain to its inputs, about 9.5 at typical (comparator_noise on the drawn
+preamp). Its parts at typical, with the latch and the first preamp (30/1
+pair, 23 uA) on their schematics and each device moved by one sigma of the kit's
 matching constant, are given in the following table (``make offset-sources``, out folder build/runs/src_after).
 
 .. list-table::
@@ -251,8 +252,11 @@ dummies.
 .. image:: strongarm_latch.png
 
 The drawn preamp is shown in the following figure (``make png``). It measures
-88.4 x 75.2 um (6648 um2) and passes DRC. Its LVS is open, because the
-sign-off extraction finds no finger capacitor, so section 5 takes the
-preamp from its schematic.
+88.4 x 76.2 um (6736 um2) and passes DRC. The sign-off extraction of the
+flattened layout finds no finger capacitor, so its LVS is open, and section
+5 takes the preamp from Magic's extraction with the kit's capacitor cells
+kept as devices, which matches the schematic (design notes, entry 41). The
+pair, the sinks and the loads are common-centroid, and the drain trunks run
+beside the pair to keep the drains' wiring near 20 fF.
 
 .. image:: preamp.png

@@ -221,8 +221,8 @@ it.
        comparator_noise checks a replica load's noise (design notes, entry
        39). The layouts label the inner nets that the benches reach.
      - preamp_ac, comparator_noise and model at every corner with the
-       latch's layout key set (CI run of commit 319584b). The preamp's key
-       is not set yet, because its LVS is open.
+       latch's layout key set (CI run of commit 319584b), and with the
+       preamp's too (the CI run named in the README's results table).
    * - CR4
      - Five whole-circuit mismatch draws are met by the old comparator too,
        so they cannot show the offset goal, and they cost 18 core-minutes of
@@ -239,6 +239,15 @@ it.
        against a pooled run of 100 draws at typical.
      - The by-source table and the pooled runs before and after, design
        notes entry 33.
+
+The drawn preamp brought a finding of its own (design notes, entry 41).
+Its drains first ran out to trunks at the cell's edges and carried 27 to 32
+fF of wiring against about 25 fF of devices, which halved the bandwidth to
+22.4 MHz at typical, under the preamp_bandwidth row's 30 MHz. The fix is
+1.6 times the preamp current with a 42/1 pair and 81 kohm loads, and the
+drain trunks beside the pair, held by preamp_ac's rows (gain, bandwidth,
+input capacitance, tail, current) and dac_weight at every corner on the
+extracted preamp.
 
 A further fault was found while the smallest switch drivers were tested
 (design notes, entry 32). Code 11 after code 01 is not read as Vcm: at tt

@@ -15,7 +15,7 @@ The circuit is hand-written SPICE on the kit's devices, and the SAR controller i
  drivers, switches <──[buffer x18, clock_gate, smp_top, smp, smp_drv]<── sample compare up down lsb_down <── sar_ctrl
 ```
 
-The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them. The array and the latch are also drawn, by layout/cdac_array.tcl and layout/strongarm_latch.tcl, and every bench that holds them simulates their extracted netlists. The preamp is drawn by layout/preamp.tcl, but its LVS is open (section 5), so the benches still take its schematic.
+The blocks are listed in the following table. Each is one subcircuit file in circuit/, and circuit/sar_adc.spice joins them. The array, the preamp and the latch are also drawn, by layout/cdac_array.tcl, layout/preamp.tcl and layout/strongarm_latch.tcl, and every bench that holds them simulates their extracted netlists. The preamp's netlist is Magic's extraction with the kit's coupling-capacitor cells kept as devices, written by its layout script, because signoff's own extraction cannot see those capacitors (section 5).
 
 | Block | File | Function |
 |---|---|---|
@@ -81,7 +81,7 @@ The layout of the array is shown in the following picture, made by `make png` fr
 
 ![cdac_array layout](doc/cdac_array.png)
 
-The drawn latch (21.2 x 43.9 um, 934 um2) and preamp (88.4 x 75.2 um, 6648 um2) are shown in the following pictures, made by `make png`. Their design and the figures of the latch drawn into the comparator are in the design notes (entry 40).
+The drawn latch (21.2 x 43.9 um, 934 um2) and preamp (88.4 x 76.2 um, 6736 um2) are shown in the following pictures, made by `make png`. Their design and the figures of the comparator as each was drawn in are in the design notes (entries 40 and 41). Drawn, the preamp's drains first carried 27 to 32 fF of wiring, which halved its bandwidth to 22.4 MHz at typical against the row's 30 MHz. It now runs at 1.6 times the current with a 42/1 pair and 81 kohm loads, and its drain trunks run beside the pair rather than at the cell's edges (entry 41).
 
 ![strongarm_latch layout](doc/strongarm_latch.png)
 
@@ -89,7 +89,7 @@ The drawn latch (21.2 x 43.9 um, 934 um2) and preamp (88.4 x 75.2 um, 6648 um2) 
 
 The controller takes 169 cells and 2004 um2 after the stock OpenROAD flow (sky130hd, 78 s, in the CI run named above). Its worst slack with a 5 % derate is 2.59 ns for setup and 0.43 ns for hold at the slow corner, and 4.18 ns and 0.11 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slowest output at the slow corner, autozero, comes 2.41 ns after the clock, within the 2.48 ns that the controller's bridges take in the whole-circuit benches.
 
-One whole-circuit run of nine conversions on one core took 5 min 4 s with the array and the latch extracted (the ngspice part of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c --samples 0 -j 1` on commit 319584b with nothing else running, out folder build/runs/time5_drawn_latch, 2026-12-25), against 4 min 54 s and 4 min 58 s in two runs with the latch on its schematic (commit 20c68b6, out folders build/runs/time3_extracted and build/runs/time4_extracted) and 3 min 40 s before the offset storage and the routes, measured then with two runs side by side. The plan's budget is 5 minutes, with 4.5 minutes as the aim, so the drawn latch takes the run 4 s over the budget in this one measurement. The convert bench now also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI run of commit 319584b named above took 18 min 7 s on 8 cores, package installation included. The converter, array and latch configurations ended in SIGNOFF PASS and the preamp's in SIGNOFF OPEN (section 5). An earlier CI run of commit 7e5456c, with the latch on its schematic, took 16 min 42 s.
+One whole-circuit run of nine conversions on one core took 4 min 17 s with the array, the preamp and the latch extracted (the ngspice part of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c --samples 0 -j 1` on commit 1e41253 with nothing else running, out folder build/runs/time6_drawn_preamp, 2026-12-25), within the plan's 5 minutes and its 4.5-minute aim. Drawing the preamp in took the run from 5 min 4 s with the latch alone drawn (commit 319584b, out folder build/runs/time5_drawn_latch) to 5 min 24 s, and 5 min 16 s once the extraction merged parallel fingers into one instance (92 to 38 instances); the bench's largest time step, which ngspice had taken from the 2 ns print step, is now left to the error control up to 10 ns, with the same codes and energy (design notes, entry 41). The convert bench also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI time on a clean clone is in the closing note of the issue that drew the preamp in.
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
@@ -110,7 +110,7 @@ The following commands are the usual ones.
 | `make corners` | The same at tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c |
 | `make mc SEED=7` | The comparator-offset and unit-capacitor benches over 30 mismatch draws at each corner |
 | `make layout` | Draws the array, the preamp and the latch into build/layout and runs their DRC and LVS through signoff |
-| `make pex` | Extracts the array and the latch and runs convert at typical on them |
+| `make pex` | Extracts the array and the latch (the preamp's netlist comes with its drawing) and runs convert at typical on the three |
 | `make png` | Draws the three cells and remakes their pictures in doc/ |
 | `make crossings` | Each block's shortest bench and convert at the crossing corners of sweep/crossings.toml, recorded in build/crossings whether they pass or fail |
 | `make mc-convert` | convert at typical with three mismatch draws, recorded in build/mc_convert |
@@ -130,8 +130,8 @@ The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, 
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). `signoff run signoff/strongarm_latch.toml` does the same for the drawn latch with its delay row, and plants the dp and dn reset switches on clk, caught by LVS. `signoff run signoff/preamp.toml` does the same for the drawn preamp with its gain row, and plants a pair finger on the wrong drain strap; its LVS and that fault are open. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). `signoff run signoff/strongarm_latch.toml` does the same for the drawn latch with its delay row, and plants the dp and dn reset switches on clk, caught by LVS. `signoff run signoff/preamp.toml` does the same for the drawn preamp with its gain row, and plants a pair finger on the wrong drain strap and loads drawn one fifth short; its LVS and those faults are open (section 5). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
-signoff/pending, which CI prints, holds two rows, both on the drawn preamp and both for a reason in signoff itself. Signoff extracts the flattened GDS with Magic, and the kit's Magic technology extracts no cap_vpp device, so LVS never finds the preamp's two coupling capacitors (every other device matches) and the preamp's planted fault cannot show as a new LVS failure. The preamp's configuration therefore ends in SIGNOFF OPEN, and no own check stands in for its LVS yet. Every row of the specification has its bench and is met at every corner it is held at. The stretch energy of 1.5 pJ is missed at ss, which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners, the mismatch runs and the drawn comparator cells in doc/design_notes.rst.
+signoff/pending, which CI prints, holds two rows, both on the drawn preamp and both for a reason in signoff itself. Signoff extracts the flattened GDS with Magic, and the kit's Magic technology extracts no cap_vpp device, so LVS never finds the preamp's two coupling capacitors (every other device matches). Standing in, layout/preamp.tcl writes Magic's extraction with the kit's capacitor cells kept as devices, which signoff's pex check matches to the schematic and which every bench simulates. That match finds both planted preamp faults, but signoff reports a netlist that does not match as an error of the check, not as a failure, so neither fault counts as caught. The preamp's configuration therefore ends in SIGNOFF OPEN. Every row of the specification has its bench and is met at every corner it is held at. The stretch energy of 1.5 pJ is missed at ss, which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners, the mismatch runs and the drawn comparator cells in doc/design_notes.rst.
