@@ -1790,10 +1790,27 @@ print step, ngspice's default. Left to the error control up to 10 ns
 (reltol 1e-4 throughout), the same run gave the same eight codes, the same
 energy (1.4863 pJ) and supply current (40.049 against 40.048 uA), in 257 s
 against 285 s for the 2 ns run repeated beside it. The sample charge read
-0.688 against 0.698 fC (limit 10), but it moves by as much between repeated
-runs of one netlist (0.674 and 0.698 fC at 2 ns, 0.688 and 0.664 fC at
-10 ns), which was not traced. With nothing else running, the run on commit
+0.688 against 0.698 fC (limit 10), but it moved by as much between runs
+whose preamp had been drawn again (0.674 and 0.698 fC at 2 ns, 0.688 and
+0.664 fC at 10 ns); see the next paragraph. With nothing else running, the run on commit
 1e41253 took 257 s of ngspice time, 4 min 17 s (out folder
 build/runs/time6_drawn_preamp), within the plan's 5 minutes and its
 4.5-minute aim. The time is read as the span from the run's command file
 to its last data file, as for entry 40.
+
+**Reproducibility.** The CI run of commit 710a999 and the ``make
+datasheet`` run of commit b98ae33, whose circuits are the same, gave 79 of
+their 87 shared figures alike and 8 slightly apart: the sample charge
+0.638 against 0.722 fC at tt_1v80_27c (0.681 against 0.625 at ff), the
+recovery at ff 0.0620 against 0.0624 LSB, the DAC settling in its fifth
+digit and the supply current in its sixth. The two builds' preamp netlists
+held the same elements in another order: ext2spice writes the wiring
+capacitors in an order that changes from one run to the next (two draws in
+a row differ), and ngspice's result moves slightly with the order of the
+elements. The array's and the latch's extractions, which signoff makes,
+keep one order, and earlier CI runs matched exactly. layout/preamp.tcl now
+sorts the capacitors by their nodes and numbers them again, so that two
+draws give the same file. The sample charge, a difference of charges taken
+in the few nanoseconds after the sampling edge, is the figure most
+sensitive to it.
+

@@ -602,4 +602,31 @@ ext2spice format ngspice
 ext2spice merge conservative
 ext2spice -o preamp.spice
 foreach f [glob -nocomplain *.ext] { file delete $f }
+
+# ext2spice writes the wiring capacitors in an order that changes from one
+# run to the next, and ngspice's figures move slightly with the order (design
+# notes, entry 41). Sorted by their nodes and numbered again, the same layout
+# always gives the same netlist.
+set f [open preamp.spice]
+set lines [split [string trimright [read $f] "\n"] "\n"]
+close $f
+set caps {}
+set kept {}
+foreach line $lines {
+    if {[string index $line 0] eq "C"} {
+        lappend caps [lrange $line 1 end]
+    } else {
+        lappend kept $line
+    }
+}
+set ends [lsearch -exact $kept ".ends"]
+set sorted {}
+set k 0
+foreach cap [lsort $caps] {
+    lappend sorted "C$k [join $cap]"
+    incr k
+}
+set f [open preamp.spice w]
+puts $f [join [concat [lrange $kept 0 [expr {$ends - 1}]] $sorted [lrange $kept $ends end]] "\n"]
+close $f
 quit -noprompt
