@@ -1780,6 +1780,36 @@ tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c (``signoff sim`` of preamp_ac,
 with the layout of commit 177ee36). Of the 2 fF left, 1.9 fF is
 drain_n's coupling to vdd, whose place in the layout was not found.
 
+The comparator on its schematics and drawn is compared in the following
+table, at tt_1v80_27c, ss_1v62_m20c and ff_1v98_85c: the schematic figures
+from ``signoff sim signoff/cercapsar.toml comparator_offset comparator_noise
+--schematic`` on commit cf3176e (out folders outside the project, not
+kept), the drawn ones from ``make datasheet`` on the same commit (README,
+section 2). Seeds 1 to 30 in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Drawn preamp and latch
+   * - Offset, mean and sigma of 30 draws (mV)
+     - +0.31, 0.99 / +0.18, 1.02 / +0.60, 1.22
+     - +0.25, 0.80 / +0.15, 0.81 / +0.49, 1.11
+   * - Offset, \|mean\| + 3 sigma (mV)
+     - 3.27 / 3.24 / 4.25
+     - 2.64 / 2.56 / 3.81
+   * - Comparator noise (mV rms)
+     - 0.199 / 0.178 / 0.231
+     - 0.156 / 0.144 / 0.178
+
+The drawn cells give the lower offset sigma and noise at every corner, as
+the drawn latch alone did (entry 40). The drawn latch is slower (2.67
+against 1.69 ns at typical), which lengthens the noise bench's integration
+window from 0.50 to 0.84 ns there, and a longer window takes in less of the
+noise. Whether that accounts for the whole difference, and what lowers the
+offset sigma, was not traced.
+
 **Run time.** With the preamp extracted, one whole-circuit run took 324 s
 of ngspice time with its fingers unmerged and 316 s merged (convert at
 tt_1v80_27c, --samples 0, nothing else running, out folders outside the

@@ -33,47 +33,47 @@ No amplifier in the converter has feedback, and no block biases itself. The prea
 
 ## 2 Results
 
-The figures in the following table were made by the CI run of commit 319584b on a clean clone with an empty HOME (`bash .ci/run`, 2026-12-25), from the spec/values.csv of signoff/cercapsar.toml and the flow bench's log. Every bench ran with the array and the latch extracted from their layouts, and with the preamp and the other blocks on their schematics. The offset's 30 draws are signoff's seeds 1 to 30 at each corner, and the column yield comes from the `make column-yield` that `make datasheet` ran first on commit 16f195c, with the latch drawn.
+The figures in the following table were made by `make datasheet` on commit cf3176e (2026-12-25), from the spec/values.csv files of its runs in build/datasheet: every bench at the three corners with the array, the preamp and the latch extracted from their layouts and the other blocks on their schematics, the model and agreement benches, the three whole-converter mismatch draws at typical, and the offset's 30 draws at each corner (signoff's seeds 1 to 30) with the column yield from the `make column-yield` that it runs first. The controller and flow rows come from the CI run of commit 710a999 on a clean clone with an empty HOME (`bash .ci/run`), whose controller and RTL are those of cf3176e.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
-| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array and latch |
-| Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 1, 1, 0 | | | extracted array and latch |
-| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array and latch |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.476 | 1.704 | 1.294 | extracted array and latch |
-| Supply, Vref and Vcm current (uA) | 250 at tt | 28.5 | | | extracted array and latch |
-| Vref charge delivered as sampling starts (fC) | 10 | 0.79 | 0.74 | 0.63 | extracted array and latch |
-| Worst group weight error, dac_steps (%) | 2 | -0.75 | -0.54 | +0.91 | extracted array and latch |
-| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.992 | 0.994 | 0.999 | extracted array and latch |
-| DAC settling at the latch edge (LSB) | 0.25 | 0.0001 | 0.0006 | 0.0008 | extracted array and latch |
-| Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array and latch |
+| Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array, preamp and latch |
+| Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 1, 1, 1 | | | extracted array, preamp and latch |
+| Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array, preamp and latch |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.486 | 1.714 | 1.308 | extracted array, preamp and latch |
+| Supply, Vref and Vcm current (uA) | 250 at tt | 40.0 | | | extracted array, preamp and latch |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.71 | 0.74 | 0.69 | extracted array, preamp and latch |
+| Worst group weight error, dac_steps (%) | 2 | -1.52 | -1.07 | -1.06 | extracted array, preamp and latch |
+| LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.985 | 0.989 | 0.989 | extracted array, preamp and latch |
+| DAC settling at the latch edge (LSB) | 0.25 | 0.0007 | 0.0011 | 0.0002 | extracted array, preamp and latch |
+| Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array, preamp and latch |
 | Array group weight error, worst share of its bound | 1 | 0.39 | 0.32 | 0.47 | extracted array alone |
 | Shortest gap between the sample phases (ns) | 1 | 1.68 | 2.30 | 1.39 | schematic |
 | Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.21 | 0.02 | schematic |
-| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.21 | 0.18 | 0.25 | extracted latch |
-| Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.32, 0.78 | +0.25, 0.89 | +0.40, 1.03 | extracted latch |
-| Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 2.67 | 2.92 | 3.49 | extracted latch |
-| Threshold after a high against a low decision (mV) | 0.586 | -0.114 | -0.094 | -0.161 | extracted latch |
-| Threshold at the twelfth against the second decision (mV) | 0.586 | -0.005 | -0.006 | -0.004 | extracted latch |
+| Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.16 | 0.14 | 0.18 | extracted preamp and latch |
+| Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.25, 0.80 | +0.15, 0.81 | +0.49, 1.11 | extracted preamp and latch |
+| Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 2.64 | 2.56 | 3.81 | extracted preamp and latch |
+| Threshold after a high against a low decision (mV) | 0.586 | -0.110 | -0.098 | -0.148 | extracted preamp and latch |
+| Threshold at the twelfth against the second decision (mV) | 0.586 | +0.001 | -0.006 | +0.002 | extracted preamp and latch |
 | Unit capacitor mismatch, 30 draws (sigma, %) | 0.3 | 0.22 | | | kit model |
-| Preamp gain at the latch inputs (dB) | 18.06 | 19.6 | 18.8 | 18.9 | extracted latch |
-| Preamp bandwidth (MHz) | 30 | 49.4 | 39.3 | 65.4 | extracted latch |
-| Preamp input capacitance, each top plate (fF) | 240 | 89.1 | 78.5 | 101.8 | extracted latch |
-| Preamp tail margin (V) | 0 | 0.38 | 0.16 | 0.61 | extracted latch |
-| Preamp current (uA) | 60 | 23.2 | 15.7 | 32.6 | extracted latch |
-| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.046 | 0.043 | 0.067 | extracted latch |
-| Latch delay for 0.5 LSB (ns) | 10 | 2.70 | 6.89 | 1.63 | extracted latch |
+| Preamp gain at the latch inputs (dB) | 18.06 | 19.4 | 18.5 | 19.2 | extracted preamp and latch |
+| Preamp bandwidth (MHz) | 30 | 39.7 | 33.3 | 48.2 | extracted preamp and latch |
+| Preamp input capacitance, each top plate (fF) | 240 | 165.4 | 148.0 | 182.6 | extracted preamp and latch |
+| Preamp tail margin (V) | 0 | 0.34 | 0.13 | 0.56 | extracted preamp and latch |
+| Preamp current (uA) | 60 | 34.6 | 23.2 | 48.5 | extracted preamp and latch |
+| Preamp overload recovery at the latch edge (LSB) | 0.25 | 0.061 | 0.077 | 0.062 | extracted preamp and latch |
+| Latch delay for 0.5 LSB (ns) | 10 | 2.67 | 6.84 | 1.61 | extracted preamp and latch |
 | Worst \|DNL\| over 200 mismatch draws (LSB) | 0.7 | 0.175 | 0.159 | 0.201 | model |
 | Worst \|INL\| over 200 mismatch draws (LSB) | 1 | 0.333 | 0.294 | 0.382 | model |
-| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.58 | 60.78 | 60.25 | model |
-| Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
-| Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array and latch |
-| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 100.00 | model, extracted latch |
+| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.73 | 60.90 | 60.39 | model |
+| Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array, preamp and latch |
+| Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array, preamp and latch |
+| Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 100.00 | model, extracted preamp and latch |
 | Controller bench failures, of 899,958 checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Controller route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 2.59, 0.11 | | | OpenROAD, worst of slow and fast |
 
-The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the latch drawn, the three mismatch draws of the whole converter gave 23, 149, 300, 451, 570, 722, 872 and 998 for the eight levels, then 300 for 301 and 872 for 873, then the eight levels exactly. Over 10,000 model columns with the offset measured on the drawn latch and their own units, every column converts the eight levels within 2 LSB at every corner (`make column-yield`). With the latch on its schematic, two columns at ff missed, by 3 LSB at level 722 (design notes, entry 37). The supply current at typical rose from 27.2 to 28.5 uA, 0.4 uA for the larger latch and 0.9 uA for its drawn wiring. The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
+The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the preamp and the latch drawn, the three mismatch draws of the whole converter gave 151 for 150 and 723 for 722 with the other levels exact, then every level one code high (25 to 1000), then every level but 452 one code low (23 to 998). Over 10,000 model columns with the offset measured on the drawn preamp and latch and their own units, every column converts the eight levels within 2 LSB at every corner (`make column-yield`). With the latch on its schematic, two columns at ff missed, by 3 LSB at level 722 (design notes, entry 37). The supply current at typical rose from 27.2 to 28.5 uA with the larger latch and its drawn wiring, and to 40.0 uA with the drawn preamp at 1.6 times its first current (design notes, entry 41). The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
 
 The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18, 21 and 31, the last with the estimated routes between the blocks, which added 0.03 pJ at typical). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
