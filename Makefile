@@ -49,6 +49,9 @@ circuit/cdac_array.spice: circuit/cdac_array_gen.py
 # file times. Magic exits 0 after a script error, so the GDS is looked for.
 LAYOUT_CELLS := cdac_array preamp strongarm_latch
 
+# Cells whose layout script also writes their extracted netlist beside the GDS.
+OWN_EXTRACTED := preamp
+
 draw: $(addprefix draw-,$(LAYOUT_CELLS))
 
 draw-%:
@@ -57,6 +60,7 @@ draw-%:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 		</dev/null >draw_$*.log 2>&1
 	@test -s build/layout/$*.gds || { tail -5 build/layout/draw_$*.log; exit 1; }
+	@$(if $(filter $*,$(OWN_EXTRACTED)),test -s build/layout/$*.spice || { tail -5 build/layout/draw_$*.log; exit 1; },true)
 
 layout: draw
 	$(foreach cell,$(LAYOUT_CELLS),signoff run signoff/$(cell).toml --only drc,lvs &&) true

@@ -44,7 +44,7 @@ vdd_src vdd 0 {vdd}
 
 * nine conversions, and the last one's window and code. The step is left to
 * the error control up to 10 ns, not the 2 ns that the print step sets by
-* default: the same codes and energy, in about 20 % less time (design notes,
+* default: the same codes and energy, in 10 to 19 % less time (design notes,
 * entry 41).
 .tran 2n {10*tconv-5/fclk} 0 10n
 

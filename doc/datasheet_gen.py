@@ -22,36 +22,41 @@ from model import plots  # noqa: E402
 
 CORNERS = ("tt_1v80_27c", "ss_1v62_m20c", "ff_1v98_85c")
 
+# The netlists that the figures come from, as signoff/cercapsar.toml's
+# layout keys set them.
+CONVERTER = "extracted array, preamp and latch"
+COMPARATOR = "extracted preamp and latch"
+
 # row, parameter, unit, netlist, limit, format
 ROWS = (
-    ("levels_error",       "Eight levels, worst code error",                "LSB", "extracted array, preamp and latch", "2 max",        "{:.0f}"),
-    ("ripple_spread",      "Mid-scale spread, 50 mVpp 1.1 MHz ripple",      "LSB", "extracted array, preamp and latch", "2 max",        "{:.0f}"),
-    ("vref_energy",        "Vref energy per conversion",                    "pJ",  "extracted array, preamp and latch", "3 max",        "{:.3f}"),
-    ("supply_current",     "Supply, Vref and Vcm current",                  "uA",  "extracted array, preamp and latch", "250 max",      "{:.1f}"),
-    ("vref_sample_charge", "Vref charge as sampling starts",                "fC",  "extracted array, preamp and latch", "10 max",       "{:.2f}"),
-    ("dac_weight",         "Worst group step error",                        "%",   "extracted array, preamp and latch", "-2 to 2",      "{:+.2f}"),
-    ("dac_lsb_down",       "LSB-down step",                                 "LSB", "extracted array, preamp and latch", "0.8 to 1.2",   "{:.3f}"),
-    ("dac_settling",       "DAC settling at the latch edge",                "LSB", "extracted array, preamp and latch", "0.25 max",     "{:.4f}"),
-    ("sample_settling",    "Sampling error, inputs 0 to 1.2 V",             "LSB", "extracted array, preamp and latch", "0.1 max",      "{:.4f}"),
+    ("levels_error",       "Eight levels, worst code error",                "LSB", CONVERTER, "2 max",        "{:.0f}"),
+    ("ripple_spread",      "Mid-scale spread, 50 mVpp 1.1 MHz ripple",      "LSB", CONVERTER, "2 max",        "{:.0f}"),
+    ("vref_energy",        "Vref energy per conversion",                    "pJ",  CONVERTER, "3 max",        "{:.3f}"),
+    ("supply_current",     "Supply, Vref and Vcm current",                  "uA",  CONVERTER, "250 max",      "{:.1f}"),
+    ("vref_sample_charge", "Vref charge as sampling starts",                "fC",  CONVERTER, "10 max",       "{:.2f}"),
+    ("dac_weight",         "Worst group step error",                        "%",   CONVERTER, "-2 to 2",      "{:+.2f}"),
+    ("dac_lsb_down",       "LSB-down step",                                 "LSB", CONVERTER, "0.8 to 1.2",   "{:.3f}"),
+    ("dac_settling",       "DAC settling at the latch edge",                "LSB", CONVERTER, "0.25 max",     "{:.4f}"),
+    ("sample_settling",    "Sampling error, inputs 0 to 1.2 V",             "LSB", CONVERTER, "0.1 max",      "{:.4f}"),
     ("array_weights",      "Array group weight error, share of its bound",  "",    "array alone",     "1 max",        "{:.2f}"),
     ("phase_gap",          "Shortest sample-phase gap",                     "ns",  "schematic",       "1 min",        "{:.2f}"),
     ("switch_tracking",    "Input-switch tracking error at 312.5 kHz",      "LSB", "schematic",       "0.25 max",     "{:.3f}"),
-    ("comparator_noise",   "Comparator noise, estimated from .noise",       "mV",  "extracted preamp and latch", "0.6 max",      "{:.3f}"),
-    ("preamp_gain",        "Preamp gain",                                   "dB",  "extracted preamp and latch", "18.06 min",    "{:.1f}"),
-    ("preamp_bandwidth",   "Preamp bandwidth",                              "MHz", "extracted preamp and latch", "30 min",       "{:.1f}"),
-    ("preamp_tail",        "Preamp tail margin",                            "V",   "extracted preamp and latch", "0 min",        "{:.2f}"),
-    ("preamp_current",     "Preamp current",                                "uA",  "extracted preamp and latch", "60 max",       "{:.1f}"),
-    ("preamp_input_cap",   "Preamp input capacitance, each top plate",      "fF",  "extracted preamp and latch", "240 max",      "{:.1f}"),
-    ("preamp_recovery",    "Preamp overload recovery",                      "LSB", "extracted preamp and latch", "0.25 max",     "{:.4f}"),
-    ("latch_delay",        "Latch delay for 0.5 LSB",                       "ns",  "extracted preamp and latch", "10 max",       "{:.2f}"),
-    ("comparator_memory",  "Threshold after a high against a low decision", "mV",  "extracted preamp and latch", "-0.586 to 0.586", "{:+.3f}"),
-    ("comparator_hold",    "Threshold at the last against the second decision", "mV", "extracted preamp and latch", "-0.586 to 0.586", "{:+.3f}"),
+    ("comparator_noise",   "Comparator noise, estimated from .noise",       "mV",  COMPARATOR, "0.6 max",      "{:.3f}"),
+    ("preamp_gain",        "Preamp gain",                                   "dB",  COMPARATOR, "18.06 min",    "{:.1f}"),
+    ("preamp_bandwidth",   "Preamp bandwidth",                              "MHz", COMPARATOR, "30 min",       "{:.1f}"),
+    ("preamp_tail",        "Preamp tail margin",                            "V",   COMPARATOR, "0 min",        "{:.2f}"),
+    ("preamp_current",     "Preamp current",                                "uA",  COMPARATOR, "60 max",       "{:.1f}"),
+    ("preamp_input_cap",   "Preamp input capacitance, each top plate",      "fF",  COMPARATOR, "240 max",      "{:.1f}"),
+    ("preamp_recovery",    "Preamp overload recovery",                      "LSB", COMPARATOR, "0.25 max",     "{:.4f}"),
+    ("latch_delay",        "Latch delay for 0.5 LSB",                       "ns",  COMPARATOR, "10 max",       "{:.2f}"),
+    ("comparator_memory",  "Threshold after a high against a low decision", "mV",  COMPARATOR, "-0.586 to 0.586", "{:+.3f}"),
+    ("comparator_hold",    "Threshold at the last against the second decision", "mV", COMPARATOR, "-0.586 to 0.586", "{:+.3f}"),
     ("unit_mismatch",      "Unit capacitor mismatch, sigma of 30 draws",    "%",   "kit model",       "0.3 max",      "{:.3f}"),
     ("dnl",                "Worst \\|DNL\\| over 200 mismatch draws",           "LSB", "model",           "0.7 max",      "{:.3f}"),
     ("inl",                "Worst \\|INL\\| over 200 mismatch draws",           "LSB", "model",           "1 max",        "{:.3f}"),
     ("sndr",               "Worst SNDR, 311.13 kHz, 1.19 V peak",           "dB",  "model",           "56 min",       "{:.2f}"),
-    ("model_agreement",    "Mean code error, model against transistors",    "LSB", "model, extracted array, preamp and latch", "1 max", "{:.2f}"),
-    ("model_worst_gap",    "Worst code difference, model and transistors",  "LSB", "model, extracted array, preamp and latch", "1 max", "{:.0f}"),
+    ("model_agreement",    "Mean code error, model against transistors",    "LSB", "model, " + CONVERTER, "1 max", "{:.2f}"),
+    ("model_worst_gap",    "Worst code difference, model and transistors",  "LSB", "model, " + CONVERTER, "1 max", "{:.0f}"),
 )
 
 
@@ -110,10 +115,10 @@ def characteristics(values, columns):
     for row, parameter, unit, netlist, limit, text in ROWS:
         name = f"{parameter} ({unit})" if unit else parameter
         rows.append([name, netlist, limit] + [cell(values, row, corner, text) for corner in CORNERS])
-    rows.append(["Comparator offset after autozero, mean +/- 3 sigma of 30 draws (mV)", "extracted preamp and latch",
+    rows.append(["Comparator offset after autozero, mean +/- 3 sigma of 30 draws (mV)", COMPARATOR,
                  "\\|mean\\| + 3 sigma 5.86 max (stretch 4.69)"] + [offset_cell(values, corner) for corner in CORNERS])
     draws = values.get("levels_mismatch", {}).get("tt_1v80_27c")
-    rows.append(["Eight levels, worst code error in each of 3 mismatch draws (LSB)", "extracted array, preamp and latch",
+    rows.append(["Eight levels, worst code error in each of 3 mismatch draws (LSB)", CONVERTER,
                  "2 max", ", ".join(f"{value:.0f}" for value in draws) if draws else "", "", ""])
     rows.append(["Column yield, 10,000 model columns (%)", "model", "reported"]
                 + [columns.get(corner, "") for corner in CORNERS])
