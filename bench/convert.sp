@@ -53,9 +53,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-+ v(code6) v(code7) v(code8) v(code9) i(vdd_src) i(vref_src) i(vcm_src)
++ v(code6) v(code7) v(code8) v(code9) i(vdd_src) i(vref_src) i(vcm_src) i(vcol_p) i(vcol_n)
 run
 wrdata convert.dat v(sample) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd_src) i(vref_src) i(vcm_src)
++ i(vcol_p) i(vcol_n)
 .endc
 .end

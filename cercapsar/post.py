@@ -72,6 +72,13 @@ def convert_figures(table, vdd, vref, fclk):
     vref_current = measure.source_charge(table, "i(vref_src)", first, last) / span
     vcm_current = measure.integrate(time, np.abs(measure.column(table, "i(vcm_src)")), first, last) / span
 
+    # each column buffer's charge, net over a conversion
+    inputs = {}
+    for side in ("p", "n"):
+        charges = [measure.source_charge(table, f"i(vcol_{side})", start, start + conversion)
+                   for start in starts]
+        inputs[side] = float(np.mean(np.abs(charges)))
+
     figures = {
         "max_error_lsb": max_error,
         "mean_error_lsb": mean_error,
@@ -80,6 +87,9 @@ def convert_figures(table, vdd, vref, fclk):
         "vdd_current_ua": vdd_current * 1e6,
         "vref_current_ua": vref_current * 1e6,
         "vcm_current_ua": vcm_current * 1e6,
+        "vdd_charge_pc": vdd_current * conversion * 1e12,
+        "input_p_charge_fc": inputs["p"] * 1e15,
+        "input_n_charge_fc": inputs["n"] * 1e15,
         "vref_sample_fc": measure.worst_magnitude(sample_charges) * 1e15,
         "vref_sample_delivered_fc": max(sample_delivered) * 1e15,
     }

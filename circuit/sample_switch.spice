@@ -4,17 +4,24 @@
 
 * units is the group weight. Width follows it so that every group tracks
 * with about the same time constant, with a floor at the minimum width.
-* The widths per unit hold the peak resistance of the whole side to
-* about 150 ohm near 0.85 V at ss, -20 C, 1.595 V. The PMOS takes 2.7 times the NMOS width
-* because it carries the upper half of the range, where the NMOS is cut off.
+* The column buffer's 5 kohm sets the width, not the switch's own
+* resistance. The junctions and channels load the source with a
+* capacitance that moves with the input, and the current through rin then
+* distorts the tracked charge, so the gate is as narrow as the swing of its
+* on-resistance allows: about 0.12 LSB of harmonics 2 to 5 at ss for a
+* full-scale 312.5 kHz sine, where four times these widths gave 0.68 LSB.
+* The whole side peaks near 600 ohm at 0.85 V, ss, -20 C, 1.595 V, which
+* still settles the 600 ns window many times over. The PMOS takes 3.6 times
+* the NMOS width because it carries the upper half of the range, where the
+* NMOS is cut off, and its low-Vt device is already at its shortest L.
 * Drains are the inner strips and face the bottom plates, because that
 * junction is charged from Vref in every conversion.
 
 .subckt sample_switch in bot smp smp_b vdd vss units=1
 
 * geometry
-.param wn  = {max(0.42, 0.28 * units)}
-.param wp  = {max(0.42, 0.75 * units)}
+.param wn  = {max(0.42, 0.07 * units)}
+.param wp  = {max(0.42, 0.25 * units)}
 .param nf  = {units >= 16 ? units / 8 : 1}
 .param nd  = {floor((nf + 1) / 2)}
 .param ns  = {floor((nf + 2) / 2)}

@@ -18,7 +18,10 @@ xpdelay3   slow          delay_2       vdd         vdd  sky130_fd_pr__pfet_01v8 
 xnrestore  delayed       slow          vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprestore  delayed       slow          vdd         vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* smp driver, 1.5 pF of transmission-gate gates
+* smp driver
+* Sized for the first switches' 1.5 pF of gates. The narrow switches leave
+* about 0.1 pF on smp and 0.45 pF on smp_b, and halving both output
+* stages saved only 0.03 pC a conversion, so the phase timing was kept.
 xnsmp1     smp_drive     delayed       vss         vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsmp1     smp_drive     delayed       vdd         vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnsmp2     smp           smp_drive     vss         vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -43,6 +43,12 @@ def conversion_table(codes, vref_current=-1e-6, sample_current=0.0):
     table["i(vref_src)"] = np.where(sampling & (phase < 10e-9) & (index > 0), sample_current, current)
     table["i(vdd_src)"] = np.full_like(time, -20e-6)
     table["i(vcm_src)"] = np.where(np.mod(time, 2 * PERIOD) < PERIOD, 3e-6, -3e-6)
+
+    # each column buffer: 2 uA out of the P source and 1 uA into the N
+    # source in the first period of every conversion
+    first_period = phase < PERIOD
+    table["i(vcol_p)"] = np.where(first_period, -2e-6, 0.0)
+    table["i(vcol_n)"] = np.where(first_period, 1e-6, 0.0)
     valid = (index > 0) & (index < len(shown_codes) - 1) & (phase < PERIOD)
     table["v(valid)"] = np.where(valid, VDD, 0.0)
     shown = shown_codes[np.minimum(index, len(shown_codes) - 1)]
@@ -125,6 +131,10 @@ def test_convert_energy_current_and_sample_charge():
     assert figures["vref_sample_delivered_fc"] == pytest.approx(50.0, rel=0.1)
     assert figures["vdd_current_ua"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vcm_current_ua"] == pytest.approx(3.0, rel=1e-2)
+    assert figures["vdd_charge_pc"] == pytest.approx(20e-6 * CONVERSION * 1e12, rel=1e-3)
+    # 2 uA and -1 uA for one 100 ns period: 200 fC and 100 fC in magnitude
+    assert figures["input_p_charge_fc"] == pytest.approx(200.0, rel=1e-2)
+    assert figures["input_n_charge_fc"] == pytest.approx(100.0, rel=1e-2)
     assert figures["max_error_lsb"] == 0
     assert figures["code_0571"] == 571
 
