@@ -13,11 +13,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSINGS        := ff_1v62_85c ss_1v62_m20c_rclow ff_1v98_85c_rchigh
-CROSSING_BENCHES := phases dac_steps sample_settling switch_ron preamp_ac \
+CROSSING_BENCHES := phases dac_steps sample_settling tracking sample_network preamp_ac \
                     preamp_recovery comparator_noise comparator_offset convert
 
 .PHONY: all python rtl netlists draw layout pex png flow typ corners mc mc-convert crossings \
-        driver-overlap offset-sources model sweep-linearity column-yield datasheet test pytest signoff clean
+        driver-overlap offset-sources model sweep-linearity column-yield sine datasheet test pytest signoff clean
 
 all: python rtl netlists draw
 
@@ -146,10 +146,22 @@ offset-sources: all
 		signoff sim sweep/offset_sources.toml offset_sources --corner tt_1v80_27c \
 		--out build/offset_sources
 
+# The 64-conversion sine on the transistors and the model at typical and slow,
+# and at slow through 1 kohm, kept whether its aims pass or fail. The three
+# runs go side by side, and the summary of them is build/sine/sine.md.
+sine: all
+	rm -rf build/sine
+	-signoff sim sweep/sine.toml sine_record --corner tt_1v80_27c,ss_1v62_m20c \
+		--out build/sine/rin_5k -j 2 & \
+	signoff sim sweep/sine.toml sine_record --corner ss_1v62_m20c --at rin=1000 \
+		--out build/sine/rin_1k -j 1 & \
+	wait
+	$(PYTHON) -m model.sine table build/sine
+
 # Datasheet tables and curves, remade from fresh runs in build/datasheet. The
 # offset's mismatch draws at each corner and the column yield are those of
 # make column-yield, run first.
-DATASHEET_BENCHES := convert ripple dac_steps sample_settling switch_ron phases \
+DATASHEET_BENCHES := convert ripple dac_steps sample_settling tracking sample_network phases \
                      preamp_ac preamp_recovery comparator_noise comparator_offset comparator_memory
 
 datasheet: column-yield
@@ -166,6 +178,7 @@ datasheet: column-yield
 	signoff sim sweep/datasheet.toml waveform --corner tt_1v80_27c --out build/datasheet/waveform -j 1
 	signoff sim $(CONFIG) model agreement --corner $(subst $(space),$(comma),$(CORNERS)) \
 		--out build/datasheet/model -j $(JOBS)
+	signoff sim $(CONFIG) short_sine --corner tt_1v80_27c --out build/datasheet/short_sine -j 1
 	$(PYTHON) doc/datasheet_gen.py build/datasheet
 
 # ------------------------------------------------------------------------------

@@ -19,13 +19,13 @@ vcol_n col_n 0 {vcm}
 rin_p col_p vinp {rin}
 rin_n col_n vinn {rin}
 
-* sample as the controller's bridge gives it: 0.3 ns edges through rclk
+* sample as the controller's bridge gives it: 0.59 ns ramps through rclk
 .param tfall=200n trise=400n
-vsample sample_s 0 pwl(0 {vdd} {tfall} {vdd} {tfall+0.3n} 0 {trise} 0 {trise+0.3n} {vdd})
+vsample sample_s 0 pwl(0 {vdd} {tfall} {vdd} {tfall+0.59n} 0 {trise} 0 {trise+0.59n} {vdd})
 rsample sample_s sample {rclk}
 
 * autozero ends one period before sample and starts again with it
-vzero zero_s 0 pwl(0 {vdd} {tfall-1/fclk} {vdd} {tfall-1/fclk+0.3n} 0 {trise} 0 {trise+0.3n} {vdd})
+vzero zero_s 0 pwl(0 {vdd} {tfall-1/fclk} {vdd} {tfall-1/fclk+0.59n} 0 {trise} 0 {trise+0.59n} {vdd})
 rzero zero_s autozero {rclk}
 
 * every group at Vcm, latch idle
@@ -44,7 +44,7 @@ xadc vinp vinn vref vcm clk sample autozero compare
 + ctrl ctrl comp vdd 0 sar_adc
 
 vhalf half 0 {vdd/2}
-.save v(xadc.smp_top) v(xadc.smp) v(xadc.smp_b) v(xadc.smp_drv) v(xadc.baz) v(half)
+.save v(sample) v(xadc.smp_top) v(xadc.smp) v(xadc.smp_b) v(xadc.smp_drv) v(xadc.baz) v(half)
 
 * ------------------------------------------------------------------------------
 * Gaps
@@ -59,6 +59,7 @@ vhalf half 0 {vdd/2}
 set num_threads=1
 tran 1n 500n
 
+meas tran sample_off when v(sample)=v(half)      fall=1
 meas tran zero_off  when v(xadc.baz)=v(half)     fall=1
 meas tran top_off   when v(xadc.smp_top)=v(half) fall=1
 meas tran n_off     when v(xadc.smp)=v(half)     fall=1
@@ -84,6 +85,10 @@ let start_gap_ns = gaps[2]
 let phase_gap_ns = vecmin(gaps)
 let zero_gap_ns = (top_off - zero_off) * 1e9
 print zero_gap_ns top_gap_ns legs_gap_ns start_gap_ns phase_gap_ns
+
+* the top switch's opening is the sampling instant
+let top_open_delay_ns = (top_off - sample_off) * 1e9
+print top_open_delay_ns
 .endc
 
 .end

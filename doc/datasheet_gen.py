@@ -40,7 +40,7 @@ ROWS = (
     ("sample_settling",    "Sampling error, inputs 0 to 1.2 V",             "LSB", CONVERTER, "0.1 max",      "{:.4f}"),
     ("array_weights",      "Array group weight error, share of its bound",  "",    "array alone",     "1 max",        "{:.2f}"),
     ("phase_gap",          "Shortest sample-phase gap",                     "ns",  "schematic",       "1 min",        "{:.2f}"),
-    ("switch_tracking",    "Input-switch tracking error at 312.5 kHz",      "LSB", "schematic",       "0.25 max",     "{:.3f}"),
+    ("switch_tracking",    "Tracked-charge harmonics, 312.5 kHz via rin",  "LSB", CONVERTER, "0.25 max",     "{:.3f}"),
     ("comparator_noise",   "Comparator noise, estimated from .noise",       "mV",  COMPARATOR, "0.6 max",      "{:.3f}"),
     ("preamp_gain",        "Preamp gain",                                   "dB",  COMPARATOR, "18.06 min",    "{:.1f}"),
     ("preamp_bandwidth",   "Preamp bandwidth",                              "MHz", COMPARATOR, "30 min",       "{:.1f}"),
@@ -57,6 +57,7 @@ ROWS = (
     ("sndr",               "Worst SNDR, 311.13 kHz, 1.19 V peak",           "dB",  "model",           "56 min",       "{:.2f}"),
     ("model_agreement",    "Mean code error, model against transistors",    "LSB", "model, " + CONVERTER, "1 max", "{:.2f}"),
     ("model_worst_gap",    "Worst code difference, model and transistors",  "LSB", "model, " + CONVERTER, "1 max", "{:.0f}"),
+    ("short_sine_gap",     "Worst code difference on a 273 kHz sine",       "LSB", "model, " + CONVERTER, "1 max", "{:.0f}"),
 )
 
 
@@ -194,7 +195,8 @@ def main(argv):
 
     values = read_values(runs / "cercapsar/spec/values.csv", runs / "mismatch/spec/values.csv",
                          runs / "levels_mismatch/spec/values.csv", args.column_yield / "offset/spec/values.csv",
-                         runs / "cdac_array/spec/values.csv", runs / "model/spec/values.csv")
+                         runs / "cdac_array/spec/values.csv", runs / "model/spec/values.csv",
+                         runs / "short_sine/spec/values.csv")
     columns = read_yield(args.column_yield / "yield.csv")
     stamp = runs / "commit"
     if not stamp.is_file():

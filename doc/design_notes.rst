@@ -1844,3 +1844,257 @@ draws give the same file. The sample charge, a difference of charges taken
 in the few nanoseconds after the sampling edge, is the figure most
 sensitive to it.
 
+
+42. The sampling network sized for the column buffer
+=====================================================
+
+**Symptom.** The column buffer drives each input through 5 kohm, and the
+first input switches were transmission gates sized for about 150 ohm at ss
+(0.28 um of NMOS and 0.75 um of PMOS a unit, 72 and 192 um a side). Their
+junctions and channels give the side a capacitance that moves with the
+input, so the current through rin is not linear in the input and the
+tracked charge is distorted. The old switch_ron figure, 2 pi fin 256 LSB C
+(ron_max - ron_min), left out both the source and the capacitance's
+voltage dependence and read 0.04 to 0.21 LSB.
+
+**Tracking measured through the source.** The bench tracking (it replaces
+switch_ron) holds the whole core in its sample phase at the ripple trough,
+drives both sides through rin from a differential sine of 1.2 V peak at
+fclk/32, and forms the differential charge on the units, group by group,
+less the top-plate difference. ngspice's fourier over the second period
+gives harmonics 2 to 5, summed in amplitude as tracking_error_lsb. The
+first cut measured as follows (``signoff sim signoff/cercapsar.toml
+tracking`` on a copy of the tree with the first cut's widths, which is the
+planted fault sample_switch_old_width), in LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - 5 kohm, harmonics 2 to 5 (HD3)
+     - 0.331 (0.207)
+     - 0.682 (0.437)
+     - 0.280 (0.165)
+   * - 1 kohm, harmonics 2 to 5
+     - 0.079
+     - 0.145
+     - 0.055
+
+Every corner missed the row's 0.25 LSB through 5 kohm. HD2 of the
+differential charge stays below 1e-5 LSB, since the sides are mirror
+images, while the P side alone carries -58 dBc of it.
+
+**Widths.** The capacitance term grows with the width and the swing of the
+on-resistance with its inverse, so the widths were swept on copies of the
+tree (tracking at each corner, harmonics 2 to 5 in LSB, widths in um a
+unit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS / PMOS
+     - tt
+     - ss
+     - ff
+   * - 0.28 / 0.75 (first cut)
+     - 0.331
+     - 0.682
+     - 0.280
+   * - 0.14 / 0.375
+     - 0.123
+     - 0.314
+     - 0.172
+   * - 0.093 / 0.25
+     - 0.106
+     - 0.200
+     - 0.112
+   * - 0.07 / 0.1875
+     - 0.103
+     - 0.149
+     - 0.081
+   * - 0.056 / 0.15
+     - 0.106
+     - 0.207
+     -
+   * - 0.056 / 0.1875
+     - 0.089
+     - 0.171
+     -
+   * - 0.07 / 0.25 (chosen)
+     - 0.093
+     - 0.121
+     - 0.114
+
+At ss the PMOS carries the upper half of the range alone, so it keeps
+relatively more width than the NMOS. With the chosen widths the two terms
+of HD3 nearly cancel at ss through 5 kohm (HD3 0.009 LSB, HD5 0.112 LSB),
+and the residue is mostly HD5 from the sharp change of the gate's channel
+as each device cuts off. A bootstrapped NMOS switch was not built, because
+the narrow transmission gate meets the row with twice its margin at every
+corner, keeps every gate between vss and vdd and needs no boost capacitor
+charged before the first sample after reset. The switch drivers take no
+part in it: removed from a copy, they moved the figure by less than 0.001
+LSB.
+
+**Against the source.** With the chosen widths (``signoff sim
+signoff/cercapsar.toml tracking --at rin=200,...,12500`` on commit 5528615,
+out folder build/runs/tracking_rin), in LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rin (ohm)
+     - tt
+     - ss
+     - ff
+   * - 200
+     - 0.033
+     - 0.172
+     - 0.006
+   * - 1000
+     - 0.043
+     - 0.161
+     - 0.019
+   * - 5000
+     - 0.093
+     - 0.121
+     - 0.114
+   * - 7500
+     - 0.123
+     - 0.226
+     - 0.173
+   * - 10000
+     - 0.152
+     - 0.326
+     - 0.231
+   * - 12500
+     - 0.180
+     - 0.422
+     - 0.287
+
+At ss the on-resistance alone gives 0.13 LSB of HD3 from a stiff source,
+and the source's own term cancels it near 5 kohm. The largest source that
+keeps the row at every corner is about 8 kohm, set by ss.
+
+**The network against input level.** sample_network, the block run from
+which the model takes its curves, gives the P side's capacitance seen from
+the source and the resistance of its path (the lag of the held charge
+behind the input over that capacitance, which includes the top switch's
+differential path). Before (first-cut widths, on a copy) and after, at
+the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Capacitance over 0 to 1.2 V, before (pF)
+     - 3.01 to 3.61
+     - 3.53 to 4.11
+     - 2.56 to 3.17
+   * - Capacitance over 0 to 1.2 V, after (pF)
+     - 2.83 to 3.03
+     - 3.34 to 3.54
+     - 2.38 to 2.59
+   * - Nine switches in parallel, largest on-resistance, before (ohm)
+     - 44
+     - 148
+     - 27
+   * - Nine switches in parallel, largest on-resistance, after (ohm)
+     - 150
+     - 499
+     - 92
+   * - Path resistance, after (ohm)
+     - 310 to 389
+     - 415 to 837
+     - 277 to 305
+
+The swing of the capacitance fell from 0.6 to 0.2 pF at every corner. The
+slowest time constant after the change is (5 kohm + 837 ohm) x 3.54 pF =
+20.7 ns at ss, so the 600 ns window holds 29 of them where a full-scale
+step needs 9.2 to settle to 0.1 LSB. sample_settling reads 1.1e-4, 9.4e-5
+and 6.1e-4 LSB at tt, ss and ff (out folder build/runs/sz_final).
+
+**Charge.** convert at typical, before on a copy with the first cut's
+widths and after on commit 5528615. The switches' gate drive was measured
+on copies whose smp and smp_b output stages draw from a supply of their
+own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_1v80_27c
+     - Before
+     - After
+   * - vdd charge per conversion (pC)
+     - 62.28
+     - 61.71
+   * - of which the smp and smp_b output stages (pC)
+     - 1.026
+     - 0.462
+   * - Charge from each column buffer per conversion, P / N (fC)
+     - 449 / 484
+     - 416 / 418
+   * - Vref energy per conversion (pJ)
+     - 1.486
+     - 1.444
+   * - Vcm current (uA)
+     - 0.35
+     - 0.25
+
+The switches' share fell to 45 % of what it was. The rest of the vdd
+charge is the preamp's static current. Halving both output stages of smp
+as well saved only 0.03 pC more and was not kept. The Vref energy fell at
+every corner with the smaller bottom-plate junctions, to 1.444, 1.668 and
+1.269 pJ (tt, ss, ff).
+
+**The phases bench's edge.** The model's sampling instant is the delay from
+sample falling to the top switch opening, taken from the phases bench at
+the corner (top_open_delay_ns). That bench drove sample with a 0.3 ns edge,
+while the controller's bridge gives a 0.59 ns ramp, and the delay read 0.236
+ns at tt against 0.291 ns in the whole converter. The bench now uses the
+bridge's ramp and reads 0.289, 0.389 and 0.226 ns, with phase gaps of 1.67,
+2.27 and 1.40 ns.
+
+**The model's sampled node.** The model took a constant side capacitance
+and a lag of (rin + ron(v)) C, which put its SNDR about 3 dB above the
+transistors' and its sampled sine 3.4 ns early at ss. It now integrates
+each side's C(v) dv/dt = (vs - v) / (rin + R(v)) over the track phase (RK4
+over the last 12 slowest time constants before the top switch opens), with
+C(v) and R(v) from sample_network and the opening from the phases bench at
+the same corner. With R(v) taken as the nine switches' on-resistance from a
+1 mV probe, the model trailed the transistors by 0.74 ns at tt and 1.20 ns
+at ss and overstated the harmonics by about 5 %, because the held charge
+also lags through the top switch's differential path and the wiring. The
+path resistance defined above closed the gap, and a model of two nodes gave
+the same figures, so the single node stays. On the tracking bench's own
+sine, model against transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and source
+     - HD3 (LSB)
+     - HD5 (LSB)
+     - Harmonics 2 to 5 (LSB)
+     - Lag of the fundamental (ns)
+   * - tt, 5 kohm
+     - 0.0566 / 0.0568
+     - 0.0357 / 0.0358
+     - 0.0923 / 0.0926
+     - 15.59 / 15.59
+   * - ss, 5 kohm
+     - 0.0081 / 0.0088
+     - 0.1117 / 0.1124
+     - 0.1199 / 0.1212
+     - 18.88 / 18.88
+   * - ss, 1 kohm
+     - 0.1063 / 0.1058
+     - 0.0546 / 0.0547
+     - 0.1609 / 0.1605
+     - 5.27 / 5.27

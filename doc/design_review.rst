@@ -5,8 +5,9 @@ Design review
 The plan of the converter was reviewed before design by reading and
 arithmetic, with no circuit simulated. A second reading of the plan and the
 specification added R1 and R2, and a reading of the plan for the layout, the
-model and the logic added LR1 to LR5, and a reading of the plan for the
-comparator's offset added CR1 to CR5. Each fault is listed in the following table
+model and the logic added LR1 to LR5, a reading of the plan for the
+comparator's offset added CR1 to CR5, and a reading of the plan for the
+sampling network added IR1 to IR7. Each fault is listed in the following table
 with its failing case, its severity, the fix and the test or run that covers
 it.
 
@@ -78,7 +79,7 @@ it.
      - serious
      - Low-Vt input switches sized at 0.85 V, ss, -20 C and 1.595 V, with
        low-Vt Vcm legs and top switch.
-     - Bench sample_settling at every corner (0.1 LSB row), switch_ron at
+     - Bench sample_settling at every corner (0.1 LSB row), tracking at
        every corner, and convert at ss_1v62_m20c.
    * - DR7
      - At ss, 1.62 V, -20 C the preamp tail is left with 0.16 to 0.25 V and
@@ -128,8 +129,10 @@ it.
      - The switch's on-resistance is measured against input level, and the
        signal-dependent tracking error is held by a row. The model takes
        the measured resistance curve into its near-Nyquist SNDR.
-     - Bench switch_ron at every corner, with its own row, and the model
-       bench. The planted fault input_switch_phase (the input switches'
+     - Bench tracking at every corner (harmonics 2 to 5 of the tracked
+       charge through rin), with its own row, and the model bench, which
+       takes the network's resistance and capacitance from
+       sample_network. The planted fault input_switch_phase (the input switches'
        PMOS on the wrong phase) must take the model's SNDR below its row.
    * - LR1
      - A bound of 0.14 Cu on every group lets one metal 3 route that crosses
@@ -155,8 +158,8 @@ it.
        must move a model figure goes into a cell that stays schematic.
      - Fault layout_unit_regrouped (a group 2 unit routed to group 1),
        caught by LVS, and row array_weights. Fault input_switch_phase on
-       the input switch, which the model reads through its on-resistance,
-       caught by row sndr.
+       the input switch, which the model reads through the sampling
+       network's resistance and capacitance, caught by row sndr.
    * - LR3
      - The eight levels are pairs c and 1023 - c, so weight errors cancel in
        the mean code error, and a model that ignores the array's parasitics
@@ -239,6 +242,65 @@ it.
        against a pooled run of 100 draws at typical.
      - The by-source table and the pooled runs before and after, design
        notes entry 33.
+   * - IR1
+     - A bootstrapped switch bounded on its gate-source and gate-drain
+       voltages alone fails on its clock inverter and the NMOS that grounds
+       the boost capacitor, whose gates sit at vdd (2.005 V at the ripple
+       crest).
+     - serious
+     - No bootstrap was built. The input switch stays a low-Vt transmission
+       gate, narrowed for the source, whose gates swing between vss and vdd
+       like every other gate of the converter.
+     - Not applicable while the switch has no boosted node. The tracking
+       bench's row at every corner shows that the gate meets the bound
+       without one (design notes, entry 42).
+   * - IR2
+     - The controller holds sample high in reset, so a bootstrap's capacitor
+       is never charged before the first sample after power-up.
+     - serious
+     - No bootstrap was built, so nothing must be charged before period 1.
+     - Not applicable while the switch has no boosted node.
+   * - IR3
+     - The low-Vt PMOS is already at the kit's shortest length, so halving
+       its width about doubles the peak on-resistance at 0.85 V, ss.
+     - moderate
+     - The PMOS shrank in width only, to a third (0.25 um a unit), and the
+       NMOS to a quarter (0.07 um). The side peaks at 499 ohm at ss.
+     - sample_settling at every corner (0.85 V among its levels) and
+       switch_tracking at every corner, ss the worst (0.121 LSB).
+   * - IR4
+     - A short sine at half the sample rate samples two phases near the
+       peaks, where a model whose instant is 1 ns off still agrees.
+     - moderate
+     - The short sine runs at 7/16 of the sample rate with one sample at a
+       rising zero crossing. The model takes its instant from the phases
+       bench at the corner (top_open_delay_ns).
+     - Row short_sine_gap at typical, the printed sampling_delay_gap_ns,
+       and the pytest case that moves the instants by 1 ns and must read a
+       1 ns gap (tests/test_sine.py).
+   * - IR5
+     - Charge measured at the phase drivers misses what the column buffer
+       supplies through rin.
+     - moderate
+     - The converter's whole vdd charge per conversion and each column
+       buffer's charge are printed by convert.
+     - convert's vdd_charge_pc, input_p_charge_fc and input_n_charge_fc
+       before and after (design notes, entry 42).
+   * - IR6
+     - If the switch changed in kind, input_switch_phase would no longer
+       apply.
+     - moderate
+     - The switch kept its kind, so the fault still takes the PMOS's gate
+       to smp. The model now sees it through the network's resistance and
+       capacitance curves.
+     - The fault check of ``signoff run`` (fails = spec:sndr).
+   * - IR7
+     - SNDR within 1 dB of the 1 kohm record and HD3 at -70 dBc disagree,
+       since a 64-point record carries its own pattern.
+     - moderate
+     - Each record's SNDR and harmonics are set beside an ideal quantiser's
+       on the same instants.
+     - ``make sine`` (design notes, entry 42).
 
 The drawn preamp brought a finding of its own (design notes, entry 41).
 Its drains first ran out to trunks at the cell's edges and carried 27 to 32

@@ -37,12 +37,24 @@ def run_model(parameters, fclk, draws=DRAWS):
     levels = linearity.transitions(array)
     dnl, inl = linearity.dnl_inl(levels)
 
+    # sample falls at k / rate, and the top switch opens open_delay_s later
     rate = sine_rate(fclk)
-    vd, slope = linearity.coherent_sine(SINE_SAMPLES, SINE_CYCLES, AMPLITUDE_V, rate)
-    vinp, vinn = sar.sampled_inputs(parameters, vd, slope)
+    source = linearity.sine_source(SINE_SAMPLES, SINE_CYCLES, AMPLITUDE_V, rate)
+    nominal = np.arange(SINE_SAMPLES) / rate
+    vinp, vinn = sar.tracked_inputs(parameters, source, nominal + parameters.open_delay_s)
     codes = sar.convert(array, vinp, vinn, np.random.default_rng(NOISE_SEED))
     sndr = linearity.sndr_db(codes, SINE_CYCLES)
-    return {"dnl": dnl, "inl": inl, "sndr": sndr, "levels": levels, "codes": codes}
+
+    fundamental = np.abs(linearity.tone(codes, SINE_CYCLES))
+    third = linearity.harmonics(codes, SINE_CYCLES, orders=(3,))[3]
+
+    tracked = vinp - vinn
+    frequency = SINE_CYCLES / SINE_SAMPLES * rate
+    delay = linearity.delay_s(tracked, source(nominal), SINE_CYCLES, frequency)
+    tracked_harmonics = linearity.harmonics(tracked, SINE_CYCLES)
+    return {"dnl": dnl, "inl": inl, "sndr": sndr, "levels": levels, "codes": codes,
+            "sampling_delay": delay, "tracked_harmonics": tracked_harmonics,
+            "hd3": third / fundamental}
 
 
 def figures(parameters, results, fclk):
@@ -58,9 +70,15 @@ def figures(parameters, results, fclk):
         "top_p_plates_wiring_ff": own_p * 1e15,
         "comparator_noise_mv":    parameters.comparator_noise_v * 1e3,
         "comparator_offset_mv":   parameters.comparator_offset_v * 1e3,
-        "ron_max_ohm":            max(parameters.ron_ohm),
-        "ron_min_ohm":            min(parameters.ron_ohm),
-        "c_side_pf":              parameters.side_f * 1e12,
+        "cap_min_pf":             min(parameters.network_cap_f) * 1e12,
+        "cap_max_pf":             max(parameters.network_cap_f) * 1e12,
+        "path_min_ohm":           min(parameters.network_ohm),
+        "path_max_ohm":           max(parameters.network_ohm),
+        "open_delay_ns":          parameters.open_delay_s * 1e9,
+        "sampling_delay_ns":      results["sampling_delay"] * 1e9,
+        "tracked_hd3_lsb":        results["tracked_harmonics"][3] / parameters.lsb_v,
+        "tracked_harmonics_lsb":  sum(results["tracked_harmonics"].values()) / parameters.lsb_v,
+        "hd3_median_dbc":         float(20 * np.log10(np.median(results["hd3"]))),
         "draws":                  len(dnl_worst),
         "input_frequency_khz":    SINE_CYCLES / SINE_SAMPLES * sine_rate(fclk) * 1e-3,
         "input_amplitude_v":      AMPLITUDE_V,

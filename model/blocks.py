@@ -62,6 +62,26 @@ def compose(bench, header, netlist, record=()):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ".end", ""])
 
 
+def inline_includes(text):
+    """The deck with each $ROOT include typed out in its place.
+
+    ngspice lowercases an included file's text before it expands $ROOT,
+    and it runs here without signoff to expand it.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            source = ROOT / fields[1][len("$ROOT/"):]
+            try:
+                lines.append(source.read_text().rstrip("\n"))
+            except OSError as error:
+                raise ModelError(f"include {fields[1]}: {error}") from None
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def unit_draws_deck(header, units=DRAWN_UNITS):
     """Units on their own probes, every one drawing its own mismatch."""
     lines = ["unit_draws: array units with their kit mismatch",
@@ -165,15 +185,23 @@ def read_array(path):
     return units, wiring
 
 
-def read_ron(path):
-    """Input level and on-resistance columns of a wrdata file."""
+def read_network(path):
+    """Level, capacitance and path resistance columns of the network's wrdata file."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise ModelError(f"on-resistance curve {path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise ModelError(f"on-resistance curve {path} is empty or not finite")
-    return tuple(data[:, 0]), tuple(data[:, 1])
+        raise ModelError(f"sampling network curves {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < 3:
+        raise ModelError(f"sampling network curves {path} hold {data.shape[0]} rows of {data.shape[1]} columns, "
+                         "not two or more rows of level, cap and path")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"sampling network curves {path} hold a value that is not finite")
+    levels, caps, ohms = data[:, 0], data[:, 1], data[:, 2]
+    try:
+        sar.check_network(levels, ohms, caps)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+    return tuple(levels), tuple(ohms), tuple(caps)
 
 
 # ------------------------------------------------------------------------------
@@ -214,8 +242,9 @@ def start_blocks(folder, header, netlist):
         ("unit_draws", unit_draws_deck(mismatch_header)),
         ("comparator_noise", compose(ROOT / "bench/comparator_noise.sp", header, netlist)),
         ("comparator_offset", compose(ROOT / "bench/comparator_offset.sp", header, netlist)),
-        ("switch_ron", compose(ROOT / "bench/switch_ron.sp", header, netlist,
-                               record=["wrdata ron.dat ron"])),
+        ("sample_network", inline_includes(compose(ROOT / "bench/sample_network.sp", header, netlist,
+                                                   record=["wrdata network.dat cap path"]))),
+        ("phases", inline_includes(compose(ROOT / "bench/phases.sp", header, netlist))),
     ]
 
 
@@ -231,7 +260,7 @@ def parameters_from_runs(folder, results, netlist, environment):
         raise ModelError("unit_draws: the units drew no mismatch")
 
     units, wiring = read_array(netlist)
-    levels, ohms = read_ron(folder / "ron.dat")
+    levels, ohms, caps = read_network(folder / "network.dat")
     return sar.Parameters(
         unit_f=unit_f,
         mismatch=mismatch,
@@ -242,10 +271,11 @@ def parameters_from_runs(folder, results, netlist, environment):
         vcm=corner_value(environment, "vcm"),
         units=units,
         wiring=wiring,
-        ron_level_v=levels,
-        ron_ohm=ohms,
-        side_f=need(results["switch_ron"], "c_side_pf", "switch_ron") * 1e-12,
+        network_level_v=levels,
+        network_ohm=ohms,
+        network_cap_f=caps,
         source_ohm=corner_value(environment, "rin"),
+        open_delay_s=need(results["phases"], "top_open_delay_ns", "phases") * 1e-9,
     )
 
 

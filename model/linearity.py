@@ -55,11 +55,41 @@ def missing_codes(codes):
 # Dynamic
 # ------------------------------------------------------------------------------
 
+def sine_source(samples, cycles, amplitude, rate, phase=0.3):
+    """Differential sine of a coherent record as a function of time."""
+    omega = 2 * np.pi * cycles * rate / samples
+    return lambda time: amplitude * np.sin(omega * np.asarray(time, dtype=float) + phase)
+
+
 def coherent_sine(samples, cycles, amplitude, rate, phase=0.3):
     """Differential sine at sample instants and its slope there."""
     omega = 2 * np.pi * cycles * rate / samples
     time = np.arange(samples) / rate
     return amplitude * np.sin(omega * time + phase), amplitude * omega * np.cos(omega * time + phase)
+
+
+def tone(record, cycles, order=1):
+    """Complex peak amplitude of a coherent record's harmonic, folded as sampled."""
+    record = np.asarray(record, dtype=float)
+    samples = record.shape[-1]
+    position = (order * cycles) % samples
+    if position in (0, samples / 2) or samples < 3:
+        raise ModelError(f"harmonic {order} of {cycles} cycles in {samples} samples falls on DC or Nyquist")
+    spectrum = np.fft.fft(record, axis=-1)
+    if position > samples / 2:
+        return 2 * np.conj(spectrum[..., samples - position]) / samples
+    return 2 * spectrum[..., position] / samples
+
+
+def harmonics(record, cycles, orders=(2, 3, 4, 5)):
+    """Peak amplitude of each harmonic of a coherent record."""
+    return {order: np.abs(tone(record, cycles, order)) for order in orders}
+
+
+def delay_s(record, reference, cycles, frequency):
+    """Delay of the record's fundamental behind the reference's."""
+    turn = np.angle(tone(reference, cycles) / tone(record, cycles))
+    return turn / (2 * np.pi * frequency)
 
 
 def sndr_db(codes, cycles):

@@ -2,6 +2,7 @@
 # sar.py    charge on both arrays through the switching sequence
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -21,6 +22,10 @@ NODES = TOPS + DRIVEN
 INDEX = {net: number for number, net in enumerate(NODES)}
 DRIVEN_INDEX = {net: number for number, net in enumerate(DRIVEN)}
 IDEAL_UNITS = {plate: 2 ** int(plate[1:]) if plate[1] != "l" else 1 for plate in PLATES}
+
+# tracking window in slowest time constants, and the least RK4 steps over it
+TRACK_TAUS  = 12
+TRACK_STEPS = 240
 
 
 class ModelError(Exception):
@@ -46,22 +51,23 @@ class Parameters:
     vcm:                 float = 0.6
     units:               dict = field(default_factory=lambda: dict(IDEAL_UNITS))
     wiring:              dict = field(default_factory=dict)
-    ron_level_v:         tuple = ()
-    ron_ohm:             tuple = ()
-    side_f:              float = 0.0
+    network_level_v:     tuple = ()
+    network_ohm:         tuple = ()
+    network_cap_f:       tuple = ()
     source_ohm:          float = 0.0
+    open_delay_s:        float = 0.0
     kt_c:                bool = True
 
     def __post_init__(self):
         for name in ("unit_f", "mismatch", "comparator_noise_v", "comparator_offset_v",
-                     "temperature_c", "vref", "vcm", "side_f", "source_ohm"):
+                     "temperature_c", "vref", "vcm", "source_ohm", "open_delay_s"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not np.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number: {value!r}")
         for name in ("unit_f", "vref", "vcm"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive: {getattr(self, name)!r}")
-        for name in ("mismatch", "comparator_noise_v", "side_f", "source_ohm"):
+        for name in ("mismatch", "comparator_noise_v", "source_ohm", "open_delay_s"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative: {getattr(self, name)!r}")
         missing = [plate for plate in PLATES if plate not in self.units]
@@ -71,10 +77,7 @@ class Parameters:
             unknown = [net for net in pair if net not in INDEX]
             if unknown:
                 raise ModelError(f"wiring to unknown nets {unknown}")
-        if len(self.ron_level_v) != len(self.ron_ohm):
-            raise ModelError("on-resistance levels and values differ in length")
-        if self.ron_ohm and (len(self.ron_ohm) < 2 or not np.all(np.isfinite(self.ron_ohm))):
-            raise ModelError("on-resistance curve needs two or more finite points")
+        check_network(self.network_level_v, self.network_ohm, self.network_cap_f)
 
     @property
     def lsb_v(self):
@@ -82,7 +85,35 @@ class Parameters:
 
     @property
     def tracks(self):
-        return len(self.ron_ohm) > 0
+        return len(self.network_level_v) > 0
+
+
+def check_network(levels, ohms, caps):
+    """The sampling network's curves: all three or none, on rising levels."""
+    curves = {"network_level_v": levels, "network_ohm": ohms, "network_cap_f": caps}
+    given = [name for name, curve in curves.items() if len(curve)]
+    if not given:
+        return
+    if len(given) < len(curves):
+        missing = sorted(set(curves) - set(given))
+        raise ModelError(f"sampling network lacks {missing}")
+    if len({len(curve) for curve in curves.values()}) != 1:
+        raise ModelError("sampling network curves differ in length")
+    if len(levels) < 2:
+        raise ModelError("sampling network curves need two or more points")
+    for name, curve in curves.items():
+        try:
+            values = np.asarray(curve, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"{name} holds a value that is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{name} holds a value that is not finite")
+    if not np.all(np.diff(np.asarray(levels, dtype=float)) > 0):
+        raise ModelError("network_level_v does not rise from point to point")
+    if not np.all(np.asarray(ohms, dtype=float) >= 0):
+        raise ModelError("network_ohm holds a negative resistance")
+    if not np.all(np.asarray(caps, dtype=float) > 0):
+        raise ModelError("network_cap_f holds a capacitance that is not positive")
 
 
 # ------------------------------------------------------------------------------
@@ -145,21 +176,74 @@ class Array:
 # Conversion
 # ------------------------------------------------------------------------------
 
-def sampled_inputs(parameters, vd, slope=None):
-    """Each side's input as the switches open; slope is dVd/dt at that instant.
+def sampled_inputs(parameters, vd):
+    """Each side's input for a level held still, which the plates reach exactly."""
+    vd = np.asarray(vd, dtype=float)
+    return parameters.vcm + vd / 2, parameters.vcm - vd / 2
 
-    The path's time constant follows the input level, so a moving input is
-    taken a little late by an amount that depends on where it is.
+
+def time_constant(parameters):
+    """Slowest time constant of the sampling network through the source."""
+    ohms = parameters.source_ohm + np.asarray(parameters.network_ohm)
+    return float(np.max(ohms * np.asarray(parameters.network_cap_f)))
+
+
+def tracked_inputs(parameters, source_vd, instants):
+    """Each side's plate voltage as the top switch opens at each instant.
+
+    source_vd gives the differential source voltage at an array of times.
+    Each side follows C(v) dv/dt = (vs - v) / (rin + R(v)) with the
+    network's own curves, RK4 over the last TRACK_TAUS slowest time
+    constants before the instant. Without network curves the plates are
+    the source itself.
     """
-    vinp = parameters.vcm + vd / 2
-    vinn = parameters.vcm - vd / 2
-    if slope is None or not parameters.tracks:
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise ModelError("instants must be a finite array of one dimension")
+
+    def source(times):
+        vd = np.asarray(source_vd(times), dtype=float)
+        if vd.shape != np.shape(times):
+            raise ModelError(f"source_vd gave shape {vd.shape} for times of shape {np.shape(times)}")
+        if not np.all(np.isfinite(vd)):
+            raise ModelError("source_vd gave a value that is not finite")
+        return np.stack(sampled_inputs(parameters, vd))
+
+    if not parameters.tracks:
+        vinp, vinn = source(instants)
         return vinp, vinn
-    levels = np.asarray(parameters.ron_level_v)
-    ohms = np.asarray(parameters.ron_ohm)
-    lag_p = (parameters.source_ohm + np.interp(vinp, levels, ohms)) * parameters.side_f
-    lag_n = (parameters.source_ohm + np.interp(vinn, levels, ohms)) * parameters.side_f
-    return vinp - lag_p * slope / 2, vinn + lag_n * slope / 2
+
+    levels = np.asarray(parameters.network_level_v, dtype=float)
+    ohms = parameters.source_ohm + np.asarray(parameters.network_ohm, dtype=float)
+    caps = np.asarray(parameters.network_cap_f, dtype=float)
+    if not np.all(ohms > 0):
+        raise ModelError("the sampling network and its source have no resistance to track through")
+
+    def rate(level):
+        return 1.0 / (np.interp(level, levels, ohms) * np.interp(level, levels, caps))
+
+    # Steps of half the fastest time constant or less keep RK4 stable where
+    # the path resistance spans a wide range, as with a switch cut off.
+    window = TRACK_TAUS * time_constant(parameters)
+    steps = max(TRACK_STEPS, math.ceil(window / (0.5 * float(np.min(ohms * caps)))))
+    step = window / steps
+
+    # source on the half-step grid, both sides at once
+    grid = instants[None, :] - window + 0.5 * step * np.arange(2 * steps + 1)[:, None]
+    drive = source(grid)
+
+    # start on the lag of a linear network, so little is left to settle
+    lagged = source(grid[0] - 1.0 / rate(drive[:, 0]))
+    level = np.stack((lagged[0, 0], lagged[1, 1]))
+
+    for number in range(steps):
+        now, half, end = drive[:, 2 * number], drive[:, 2 * number + 1], drive[:, 2 * number + 2]
+        k1 = (now - level) * rate(level)
+        k2 = (half - (level + 0.5 * step * k1)) * rate(level + 0.5 * step * k1)
+        k3 = (half - (level + 0.5 * step * k2)) * rate(level + 0.5 * step * k2)
+        k4 = (end - (level + step * k3)) * rate(level + step * k3)
+        level = level + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return level[0], level[1]
 
 
 def convert(array, vinp, vinn, rng=None, offset_v=None):

@@ -130,22 +130,6 @@ def test_mismatch_draws_stay_within_the_estimate():
     assert 0.02 < np.max(np.abs(inl)) < 0.25
 
 
-def test_tracking_error_follows_the_resistance_curve():
-    # A resistance linear in level cancels between the sides; a peaked one
-    # does not, and each side lags by its own time constant.
-    levels, ohms = (0.0, 0.6, 1.2), (10.0, 50.0, 10.0)
-    case = parameters(ron_level_v=levels, ron_ohm=ohms, side_f=2.5e-12, source_ohm=100.0)
-    vd, slope = linearity.coherent_sine(4096, 2039, 1.19, 625e3)
-    vinp, vinn = sar.sampled_inputs(case, vd, slope)
-    lag_p = (100.0 + np.interp(0.6 + vd / 2, levels, ohms)) * 2.5e-12
-    lag_n = (100.0 + np.interp(0.6 - vd / 2, levels, ohms)) * 2.5e-12
-    assert vinp - vinn == pytest.approx(vd - (lag_p + lag_n) / 2 * slope, rel=1e-12)
-    assert np.ptp(lag_p + lag_n) > 0
-    linear = parameters(ron_level_v=(0.0, 1.2), ron_ohm=(10.0, 50.0), side_f=2.5e-12)
-    vinp, vinn = sar.sampled_inputs(linear, vd, slope)
-    assert vinp - vinn == pytest.approx(vd - 30.0 * 2.5e-12 * slope, rel=1e-9)
-
-
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------

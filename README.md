@@ -19,7 +19,7 @@ The blocks are listed in the following table. Each is one subcircuit file in cir
 
 | Block | File | Function |
 |---|---|---|
-| sample_switch | circuit/sample_switch.spice | Low-Vt transmission gate, scaled with the group weight |
+| sample_switch | circuit/sample_switch.spice | Low-Vt transmission gate, scaled with the group weight and narrowed for the 5 kohm column buffer |
 | top_switch | circuit/top_switch.spice | Holds and shorts the top plates at Vcm while sampling |
 | switch_driver | circuit/switch_driver.spice | Vref, Vcm or ground on a group's bottom plates, interlocked, legs sized by group |
 | cdac_array | circuit/cdac_array.spice, layout/cdac_array.tcl | 2 x 256 units with 100 dummies, typed out by circuit/cdac_array_gen.py and drawn in Magic |
@@ -118,6 +118,7 @@ The following commands are the usual ones.
 | `make offset-sources` | The comparator offset by device at typical, each device moved by one sigma of the kit's matching constant, into build/offset_sources |
 | `make column-yield` | The comparator offset over 30 mismatch draws at each corner, then the model over 10,000 columns with that offset and their own units, recorded in build/column_yield/yield.md whether it passes or fails |
 | `make model` | The model bench at typical: DNL, INL and SNDR over 200 mismatch draws |
+| `make sine` | The whole converter on 64 conversions of a 283.2 kHz sine at tt and ss through 5 kohm, and at ss through 1 kohm, beside the model and an ideal quantiser on the same instants, recorded in build/sine/sine.md whether it meets its aims or not |
 | `make sweep-linearity` | The model at all three corners, recorded with plots in build/sweep_linearity whether it passes or fails |
 | `make controller` | The controller's self-checking bench and reset test in Icarus |
 | `make flow` | The controller through the stock OpenROAD flow (sky130hd) at slow and fast corners, into build/flow |
@@ -130,7 +131,7 @@ The benches need ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog 13, 
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). `signoff run signoff/strongarm_latch.toml` does the same for the drawn latch with its delay row, and plants the dp and dn reset switches on clk, caught by LVS. `signoff run signoff/preamp.toml` does the same for the drawn preamp with its gain row, and plants a pair finger on the wrong drain strap and loads drawn one fifth short; its LVS and those faults are open (section 5). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/cercapsar.toml` runs every bench at the three corners with the extracted array, with 30 mismatch draws where matching matters and three of the whole converter at typical, the model and agreement benches at each corner, and the controller's bench and flow once. It holds each figure to its limit and plants the circuit faults of tests/faults/ (the nl driver with up and dn exchanged, caught by dac_steps, the input switches' PMOS on the wrong phase, caught by the model's SNDR, the input switches at the first cut's widths, caught by the tracking bench's row, and a controller group index off by one, caught by its bench). `signoff run signoff/cdac_array.toml` holds the drawn array to DRC, LVS, extraction and its weight row, and plants the layout fault (a group 2 unit routed to group 1, caught by LVS). `signoff run signoff/strongarm_latch.toml` does the same for the drawn latch with its delay row, and plants the dp and dn reset switches on clk, caught by LVS. `signoff run signoff/preamp.toml` does the same for the drawn preamp with its gain row, and plants a pair finger on the wrong drain strap and loads drawn one fifth short; its LVS and those faults are open (section 5). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. While open items remain the converter's run ends in SIGNOFF OPEN. `signoff sim signoff/cercapsar.toml BENCH --corner tt_1v80_27c` runs one bench at one corner while designing.
 
 ## 5 Open items
 
