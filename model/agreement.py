@@ -70,14 +70,7 @@ def main():
         # whole circuit first, the blocks beside it
         deck = blocks.compose(blocks.ROOT / "bench/convert.sp", header, netlist)
         deck = local_includes(deck, folder)
-        transistor_run = blocks.start(deck, folder, "convert")
-        try:
-            results = {}
-            for name, block_deck in blocks.start_blocks(folder, header, netlist):
-                results[name] = blocks.simulate(block_deck, folder, name)
-        finally:
-            blocks.finish(transistor_run, "convert")
-        parameters = blocks.parameters_from_runs(folder, results, netlist, environment)
+        parameters = blocks.beside_blocks(deck, folder, "convert", header, netlist, environment)
 
         table = measure.read_table(Path(folder) / "convert.dat")
         transistors = post.convert_figures(table, vdd, vref, fclk)

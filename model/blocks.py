@@ -279,6 +279,18 @@ def parameters_from_runs(folder, results, netlist, environment):
     )
 
 
+def beside_blocks(deck_text, folder, name, header, netlist, environment):
+    """Runs a whole-circuit deck with the block runs beside it; the corner's parameters."""
+    transistor_run = start(deck_text, folder, name)
+    try:
+        results = {}
+        for block, block_deck in start_blocks(folder, header, netlist):
+            results[block] = simulate(block_deck, folder, block)
+    finally:
+        finish(transistor_run, name)
+    return parameters_from_runs(folder, results, netlist, environment)
+
+
 def corner_parameters(folder, header, netlist, environment):
     results = {}
     for name, deck in start_blocks(folder, header, netlist):

@@ -359,14 +359,7 @@ def bench(environment, conversions, cycles, spectrum):
     deck = with_values(deck, {"amplitude": AMPLITUDE_V, "fin": frequency,
                               "phase_deg": np.degrees(phase), "conversions": conversions})
     deck = agreement.local_includes(deck, folder)
-    transistor_run = blocks.start(deck, folder, "sine")
-    try:
-        results = {}
-        for name, block_deck in blocks.start_blocks(folder, header, netlist):
-            results[name] = blocks.simulate(block_deck, folder, name)
-    finally:
-        blocks.finish(transistor_run, "sine")
-    parameters = blocks.parameters_from_runs(folder, results, netlist, environment)
+    parameters = blocks.beside_blocks(deck, folder, "sine", header, netlist, environment)
 
     table = measure.read_table(folder / "sine.dat")
     starts, codes, instants, sampled = transistor_samples(table, vdd, fclk, conversions)
