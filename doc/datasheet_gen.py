@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cercapsar import measure  # noqa: E402
-from model import plots  # noqa: E402
+from model import blocks, plots  # noqa: E402
 
 CORNERS = ("tt_1v80_27c", "ss_1v62_m20c", "ff_1v98_85c")
 
@@ -171,6 +171,23 @@ def waveform_plot(path, target, fclk=10e6, vdd=1.8):
     plt.close(figure)
 
 
+def network_plot(runs, target):
+    """Each side's capacitance and path resistance against input level, from the model's block runs."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    for corner in CORNERS:
+        levels, ohms, caps = blocks.read_network(runs / f"model/spec/model/{corner}/network.dat")
+        upper.plot(levels, [cap * 1e12 for cap in caps], label=corner)
+        lower.plot(levels, ohms, label=corner)
+    upper.set_ylabel("capacitance (pF)")
+    upper.set_title("Sampling network of one side, seen from the source")
+    upper.legend(loc="center left", fontsize=8)
+    lower.set_ylabel("path resistance (ohm)")
+    lower.set_xlabel("input level (V)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
 def model_curves(record, doc):
     """DNL, INL and spectrum of the worst draw at typical, as make sweep-linearity plots them."""
     if not record.is_file():
@@ -212,6 +229,7 @@ def main(argv):
     energy_plot(values, doc / "datasheet_energy.png")
     waveform_plot(runs / "waveform/spec/waveform/tt_1v80_27c/waveform.dat", doc / "datasheet_waveform.png")
     model_curves(runs / "model/spec/model/tt_1v80_27c/model.npz", doc)
+    network_plot(runs, doc / "datasheet_network.png")
     return 0
 
 

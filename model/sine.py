@@ -50,7 +50,7 @@ AIMS = (
     ("model_instant", "sampling_delay_gap_ns",    0.3,  ("tt",),      None),
     ("model_instant", "sampling_delay_gap_ns",    1.0,  ("ss",),      None),
     ("harmonics",     "transistor_harmonics_lsb", 0.25, ("ss",),      5000.0),
-    ("ideal_sndr",    "ideal_sndr_gap_db",        1.0,  ("ss",),      5000.0),
+    ("ideal_sndr",    "delayed_sndr_gap_db",      1.0,  ("ss",),      5000.0),
 )
 
 
@@ -291,17 +291,19 @@ def compare(parameters, sine, frequency, phase, nominal, starts, transistor):
         "transistor_code":       np.asarray(transistor["codes"]),
         "model_code":            np.asarray(model_codes),
         "ideal_code":            ideal_codes(source_vd, parameters.vref),
+        "delayed_code":          ideal_codes(sine(np.asarray(nominal) + transistor_delay), parameters.vref),
     }
     return figures, rows
 
 
 def record_figures(rows, cycles):
     figures = {}
-    for source in ("transistor", "model", "ideal"):
+    for source in ("transistor", "model", "ideal", "delayed"):
         for name, value in spectrum_figures(rows[f"{source}_code"], cycles).items():
             figures[f"{source}_{name}"] = value
     figures["sndr_gap_db"] = figures["model_sndr_db"] - figures["transistor_sndr_db"]
     figures["ideal_sndr_gap_db"] = figures["transistor_sndr_db"] - figures["ideal_sndr_db"]
+    figures["delayed_sndr_gap_db"] = figures["transistor_sndr_db"] - figures["delayed_sndr_db"]
     return figures
 
 
@@ -406,7 +408,8 @@ def report(figures, rows, aims):
 SUMMARY_FIELDS = (
     ("transistor_sndr_db",       "SNDR, transistors (dB)",        "{:.2f}"),
     ("model_sndr_db",            "SNDR, model (dB)",              "{:.2f}"),
-    ("ideal_sndr_db",            "SNDR, ideal quantiser (dB)",    "{:.2f}"),
+    ("ideal_sndr_db",            "SNDR, ideal quantiser at the openings (dB)", "{:.2f}"),
+    ("delayed_sndr_db",          "SNDR, ideal quantiser at the transistors' sampling delay (dB)", "{:.2f}"),
     ("transistor_sfdr_db",       "SFDR, transistors (dB)",        "{:.2f}"),
     ("model_sfdr_db",            "SFDR, model (dB)",              "{:.2f}"),
     ("transistor_hd2_dbc",       "HD2, transistors (dBc)",        "{:.1f}"),
@@ -415,7 +418,8 @@ SUMMARY_FIELDS = (
     ("transistor_hd3_lsb",       "HD3, transistors (LSB)",        "{:.3f}"),
     ("transistor_harmonics_lsb", "HD2 to HD5, transistors (LSB)", "{:.3f}"),
     ("model_harmonics_lsb",      "HD2 to HD5, model (LSB)",       "{:.3f}"),
-    ("ideal_harmonics_lsb",      "HD2 to HD5, ideal (LSB)",       "{:.3f}"),
+    ("ideal_harmonics_lsb",      "HD2 to HD5, ideal at the openings (LSB)", "{:.3f}"),
+    ("delayed_harmonics_lsb",    "HD2 to HD5, ideal at the sampling delay (LSB)", "{:.3f}"),
     ("transistor_delay_ns",      "Sampling delay, transistors (ns)", "{:.3f}"),
     ("sampling_delay_gap_ns",    "Sampling delay, model less transistors (ns)", "{:+.3f}"),
     ("worst_gap_lsb",            "Worst code gap, model (LSB)",   "{:.0f}"),
@@ -457,8 +461,11 @@ def summary(out):
         f"Made by `make sine` on {stamp}, runs in {out}. Each run converts a differential sine of "
         f"{AMPLITUDE_V} V peak through the column buffers on the whole circuit, then converts the same "
         "sine on the model at the same corner. The model samples at each of the run's sample falls "
-        "plus its own top-switch delay, on an array without mismatch or noise. The ideal quantiser "
-        "takes the source sine at the transistors' own sampling instants.",
+        "plus its own top-switch delay, on an array without mismatch or noise. One ideal quantiser "
+        "takes the source sine at the transistors' top-switch openings, and another at the "
+        "nominal instants moved by the transistors' fitted sampling delay, which shares the "
+        "record's pattern of phases; a 64-point record's SNDR moves by up to 1.8 dB with a pure "
+        "delay alone.",
         "",
         "The figures of each run are given in the table below.",
         "",

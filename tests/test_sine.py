@@ -252,7 +252,7 @@ def test_spectrum_without_noise_fails():
 
 def test_aims_held_at_each_corner():
     figures = {"sndr_gap_db": -1.5, "sampling_delay_gap_ns": 0.5, "transistor_harmonics_lsb": 0.2,
-               "ideal_sndr_gap_db": 0.4}
+               "ideal_sndr_gap_db": 3.0, "delayed_sndr_gap_db": 0.4}
     typical = sine.evaluate_aims(figures, "tt", 5000.0)
     assert [(aim[0], aim[3], aim[4]) for aim in typical] == [("model_sndr", 1.0, False),
                                                             ("model_instant", 0.3, False)]
@@ -353,6 +353,8 @@ def test_model_on_the_same_instants(lagging):
     assert figures["worst_gap_lsb"] == np.max(np.abs(gaps))
     assert figures["mean_gap_lsb"] == pytest.approx(np.mean(gaps))
     assert list(rows["ideal_code"]) == list(sine.ideal_codes(source(instants), VREF))
+    # the delayed quantiser samples the source where the run's fitted delay puts it
+    assert list(rows["delayed_code"]) == list(sine.ideal_codes(source(nominal + SAMPLE_LATE + OPENING - LAG), VREF))
 
 
 def test_model_instant_moved_by_1_ns_shows_as_a_1_ns_gap(lagging):
@@ -382,12 +384,14 @@ def test_model_without_a_network_samples_the_source_itself():
 def test_record_figures_of_three_records():
     record = planted_record()
     rows = {"transistor_code": record, "model_code": planted_record(hd2=4.0),
-            "ideal_code": planted_record(hd2=0.5, hd3=0.5)}
+            "ideal_code": planted_record(hd2=0.5, hd3=0.5), "delayed_code": planted_record(hd3=1.0)}
     figures = sine.record_figures(rows, 29)
     assert figures["model_hd2_lsb"] == pytest.approx(4.0, rel=1e-9)
     assert figures["sndr_gap_db"] == pytest.approx(figures["model_sndr_db"] - figures["transistor_sndr_db"])
     assert figures["sndr_gap_db"] < 0
     assert figures["ideal_sndr_gap_db"] == pytest.approx(10 * np.log10(0.5 / 5), abs=1e-9)
+    assert figures["delayed_hd3_lsb"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["delayed_sndr_gap_db"] == pytest.approx(figures["transistor_sndr_db"] - figures["delayed_sndr_db"])
 
 
 # ------------------------------------------------------------------------------
