@@ -127,7 +127,9 @@ The stretch energy of 1.5 pJ is met at tt and ff and missed at ss. The
 linearity and SNDR rows come from the behavioural model, whose parameters
 are simulated at the same corner: the extracted array's unit and wiring
 capacitances, the unit's mismatch from the kit's draws, the comparator's
-noise and offset, and the input switches' on-resistance against input level.
+noise and offset, and the sampling network's capacitance and path
+resistance against input level, through which it tracks the sine over the
+sample phase (section 7).
 SNDR is taken with a coherent sine of 311.13 kHz (2039 cycles in 4096
 samples) and 1.19 V peak differential, the worst of the same 200 draws. The
 agreement rows compare the eight levels on the model and on the whole
@@ -175,7 +177,88 @@ poly resistor to ground, the one solution of I = (vdd - Vsg(I)) / Rb, since
 Vsg rises with I, so the converter needs no start-up circuit and has no
 stability figure.
 
-7. Comparator offset
+7. Input
+========
+
+Each input drives one side's nine groups of bottom plates through low-Vt
+transmission gates whose widths follow the group weight (0.07 um of NMOS
+and 0.25 um of PMOS a unit). The side presents the source with the
+capacitance and path resistance in the following table over inputs of 0
+to 1.2 V, from the bench sample_network of ``make datasheet``. The path resistance is the lag of the sampled charge behind
+the input over that capacitance, so it includes the top switch's path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16
+
+   * - Quantity
+     - tt_1v80_27c
+     - ss_1v62_m20c
+     - ff_1v98_85c
+   * - Capacitance of one side (pF)
+     - 2.83 to 3.03
+     - 3.34 to 3.54
+     - 2.38 to 2.59
+   * - Path resistance (ohm)
+     - 310 to 389
+     - 415 to 837
+     - 277 to 305
+   * - Harmonics 2 to 5 of the tracked charge through 5 kohm, 312.5 kHz (LSB)
+     - 0.093
+     - 0.121
+     - 0.114
+   * - Largest source impedance within 0.25 LSB of tracking error (kohm)
+     - above 12.5
+     - about 8
+     - about 10
+
+The curves are shown in the following figure.
+
+.. image:: datasheet_network.png
+
+The capacitance rises by about 0.2 pF from 0.4 to 1.0 V, where the NMOS
+cuts off and the wider PMOS takes the whole path, and at ss the path
+resistance peaks near 0.8 V, where both devices of the gate are weak. The tracking error against the source's impedance comes from
+``signoff sim signoff/cercapsar.toml tracking --at rin=200,...,12500`` on
+commit 5528615 (design notes, entry 42). At the eight test levels each
+column buffer supplies 416 fC a conversion at typical (P side; N side 418
+fC, convert of ``make datasheet``).
+
+SNDR and HD3 against the source impedance are given in the following
+table. The model's figures are the worst and median SNDR of 200 mismatch
+draws and the median HD3 for the sine of section 5 (``signoff sim
+signoff/cercapsar.toml model --corner tt_1v80_27c,ss_1v62_m20c --at
+rin=200,1000,5000`` on commit 1727bd1, out folder build/runs/model_rin).
+The transistors' figures are those of ``make sine`` (64 conversions of a
+283.2 kHz sine of 1.19 V peak, without mismatch), a record whose own
+pattern of phases moves its SNDR by about 1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 22
+
+   * - Source
+     - Model, tt: SNDR worst / median (dB), HD3 (dBc)
+     - Model, ss: SNDR worst / median (dB), HD3 (dBc)
+     - Transistors, tt: SNDR (dB), HD3 (dBc)
+     - Transistors, ss: SNDR (dB), HD3 (dBc)
+   * - 200 ohm
+     - 60.77 / 61.10, -85.4
+     - 60.36 / 60.55, -72.0
+     -
+     -
+   * - 1 kohm
+     - 60.79 / 61.09, -83.8
+     - 60.39 / 60.65, -73.7
+     -
+     - SINE_SS_1K
+   * - 5 kohm
+     - 60.68 / 61.01, -78.2
+     - 60.33 / 60.55, -86.1
+     - SINE_TT_5K
+     - SINE_SS_5K
+
+8. Comparator offset
 ====================
 
 The comparator stores the preamp's offset in every conversion, on a 75 fF
@@ -212,7 +295,7 @@ model columns, each with its own offset drawn from its corner's mean and
 sigma and its own units, the share of good columns is given in section 5
 (``make column-yield``).
 
-8. Typical curves
+9. Typical curves
 =================
 
 The Vref energy per conversion at the three corners is shown in the

@@ -33,23 +33,23 @@ No amplifier in the converter has feedback, and no block biases itself. The prea
 
 ## 2 Results
 
-The figures in the following table were made by `make datasheet` on commit cf3176e (2026-12-25), from the spec/values.csv files of its runs in build/datasheet: every bench at the three corners with the array, the preamp and the latch extracted from their layouts and the other blocks on their schematics, the model and agreement benches, the three whole-converter mismatch draws at typical, and the offset's 30 draws at each corner (signoff's seeds 1 to 30) with the column yield from the `make column-yield` that it runs first. The controller and flow rows come from the CI run of commit 710a999 on a clean clone with an empty HOME (`bash .ci/run`), whose controller and RTL are those of cf3176e.
+The figures in the following table were made by `make datasheet` on commit b98e897 (2026-12-26), from the spec/values.csv files of its runs in build/datasheet: every bench at the three corners with the array, the preamp and the latch extracted from their layouts and the other blocks on their schematics, the model and agreement benches, the three whole-converter mismatch draws at typical, and the offset's 30 draws at each corner (signoff's seeds 1 to 30) with the column yield from the `make column-yield` that it runs first. The controller and flow rows come from the CI run of commit 710a999 on a clean clone with an empty HOME (`bash .ci/run`), whose controller and RTL are those of b98e897. The short sine's row is that of the same `make datasheet`.
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_m20c | ff_1v98_85c | Netlist |
 |---|---|---|---|---|---|
 | Eight levels, worst code error (LSB) | 2 | 0 | 0 | 0 | extracted array, preamp and latch |
 | Eight levels, worst code error in each of 3 mismatch draws (LSB) | 2 | 1, 1, 1 | | | extracted array, preamp and latch |
 | Mid-scale spread under 50 mVpp, 1.1 MHz ripple (LSB) | 2 | 0 | 0 | 0 | extracted array, preamp and latch |
-| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.486 | 1.714 | 1.308 | extracted array, preamp and latch |
-| Supply, Vref and Vcm current (uA) | 250 at tt | 40.0 | | | extracted array, preamp and latch |
-| Vref charge delivered as sampling starts (fC) | 10 | 0.71 | 0.74 | 0.69 | extracted array, preamp and latch |
+| Vref energy per conversion, mean of eight levels (pJ) | 3 (stretch 1.5) | 1.443 | 1.668 | 1.269 | extracted array, preamp and latch |
+| Supply, Vref and Vcm current (uA) | 250 at tt | 39.6 | | | extracted array, preamp and latch |
+| Vref charge delivered as sampling starts (fC) | 10 | 0.66 | 0.74 | 0.59 | extracted array, preamp and latch |
 | Worst group weight error, dac_steps (%) | 2 | -1.52 | -1.07 | -1.06 | extracted array, preamp and latch |
 | LSB-down step toward zero, dac_steps (LSB) | 0.8 to 1.2 | 0.985 | 0.989 | 0.989 | extracted array, preamp and latch |
-| DAC settling at the latch edge (LSB) | 0.25 | 0.0007 | 0.0011 | 0.0002 | extracted array, preamp and latch |
+| DAC settling at the latch edge (LSB) | 0.25 | 0.0007 | 0.0013 | 0.0002 | extracted array, preamp and latch |
 | Sampling error, sample_settling (LSB) | 0.1 | 0.0001 | 0.0001 | 0.0006 | extracted array, preamp and latch |
 | Array group weight error, worst share of its bound | 1 | 0.39 | 0.32 | 0.47 | extracted array alone |
-| Shortest gap between the sample phases (ns) | 1 | 1.68 | 2.30 | 1.39 | schematic |
-| Input-switch tracking error at 312.5 kHz (LSB) | 0.25 | 0.04 | 0.21 | 0.02 | schematic |
+| Shortest gap between the sample phases (ns) | 1 | 1.67 | 2.27 | 1.40 | schematic |
+| Tracked-charge harmonics 2 to 5, full-scale 312.5 kHz sine through 5 kohm (LSB) | 0.25 | 0.093 | 0.121 | 0.114 | extracted array, preamp and latch |
 | Comparator noise, estimated from .noise (mV rms) | 0.6 | 0.16 | 0.14 | 0.18 | extracted preamp and latch |
 | Comparator offset after autozero, mean and sigma of 30 draws (mV) | reported | +0.25, 0.80 | +0.15, 0.81 | +0.49, 1.11 | extracted preamp and latch |
 | Comparator offset, \|mean\| + 3 sigma of 30 draws (mV) | 5.86 (stretch 4.69) | 2.64 | 2.56 | 3.81 | extracted preamp and latch |
@@ -65,9 +65,10 @@ The figures in the following table were made by `make datasheet` on commit cf317
 | Latch delay for 0.5 LSB (ns) | 10 | 2.67 | 6.84 | 1.61 | extracted preamp and latch |
 | Worst \|DNL\| over 200 mismatch draws (LSB) | 0.7 | 0.175 | 0.159 | 0.201 | model |
 | Worst \|INL\| over 200 mismatch draws (LSB) | 1 | 0.333 | 0.294 | 0.382 | model |
-| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.73 | 60.90 | 60.39 | model |
+| Worst SNDR, 311.13 kHz, 1.19 V peak (dB) | 56 (stretch 58) | 60.68 | 60.33 | 60.24 | model |
 | Mean code error, model against transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array, preamp and latch |
 | Worst code difference, model and transistors (LSB) | 1 | 0 | 0 | 0 | model, extracted array, preamp and latch |
+| Worst code difference on eight samples of a 273.4 kHz sine (LSB) | 1 | 1 | | | model, extracted array, preamp and latch |
 | Column yield, 10,000 model columns (%) | reported | 100.00 | 100.00 | 100.00 | model, extracted preamp and latch |
 | Controller bench failures, of 899,958 checks | 0 | 0 | | | RTL, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
