@@ -2098,3 +2098,81 @@ sine, model against transistors:
      - 0.0546 / 0.0547
      - 0.1609 / 0.1605
      - 5.27 / 5.27
+
+**Sine on the transistors.** The short sine of CI converts eight samples of
+a 273.4 kHz sine of 1.19 V peak (7/16 of the sample rate, a rising zero
+crossing at the first sample) on the whole circuit and on the model at the
+same instants. At tt (``make datasheet`` on commit b98e897) three of the
+eight codes differ by 1 LSB and the others agree, and the model's sampling
+delay is 0.005 ns from the transistors' (-12.221 against -12.216 ns from the
+clock edge, each fitted to its sampled values). With the phases bench's old
+0.3 ns edge the gap was 0.059 ns. ``make sine`` converts 64 coherent samples
+of a 283.2 kHz sine. The record with the first cut's widths was made at ss
+on a copy of commit 1727bd1 with the planted fault's patch applied, and its
+figures at the sampling delay were computed afterwards from that run's
+saved output by the code of commit 6436856. The other three are ``make
+sine`` on commit 6436856.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 5 kohm, first widths
+     - tt, 5 kohm
+     - ss, 5 kohm
+     - ss, 1 kohm
+   * - SNDR, transistors (dB)
+     - 58.57
+     - 61.31
+     - 61.23
+     - 61.27
+   * - SNDR, model (dB)
+     - 57.81
+     - 61.21
+     - 61.17
+     - 61.39
+   * - SNDR, ideal quantiser at the transistors' sampling delay (dB)
+     - 63.97
+     - 61.42
+     - 63.28
+     - 62.80
+   * - HD3, transistors (dBc)
+     - -63.4
+     - -74.5
+     - -77.3
+     - -74.0
+   * - Harmonics 2 to 5, transistors (LSB)
+     - 0.601
+     - 0.225
+     - 0.321
+     - 0.180
+   * - Sampling delay, model less transistors (ns)
+     - -0.057
+     - -0.009
+     - -0.096
+     - -0.095
+   * - Worst code gap, model against transistors (LSB)
+     - 1
+     - 1
+     - 2
+     - 1
+
+The model meets its aims at tt and ss, within 1 dB of the transistors' SNDR
+(0.10 and 0.07 dB) and within 0.3 and 1 ns of their sampling instant. At
+ss through 5 kohm the two aims on the record itself are missed. Harmonics 2
+to 5 of the codes read 0.321 LSB against 0.25, and the SNDR is 2.05 dB under
+an ideal quantiser at the same sampling delay against 1 dB. The record
+cannot resolve either figure. An ideal 10-bit quantiser on 64 points shows
+0.08 to 0.35 LSB of harmonics 2 to 5 in the ideal columns of these runs, and
+about 0.24 LSB on average over random phases and offsets. A pure delay alone
+moves its SNDR from 61.4 to 63.4 dB, as the ideal column at tt and ss shows.
+An ideal quantiser applied to the transistors' own sampled values at ss
+gives 61.73 dB, 0.5 dB above the transistors, so most of the 2.05 dB is the
+record's quantisation pattern under the sampled values' sub-LSB changes. The
+sampled charge itself carries 0.121 LSB of harmonics 2 to 5 at that corner
+(row switch_tracking). Both aims stay open in signoff/pending with these
+figures. The ideal quantiser of the record was first taken at the
+top-switch openings, which trail the sampled instant by the network's 15 to
+19 ns of lag and so share none of the record's pattern. The one at the
+transistors' fitted sampling delay was added for that reason, and both are
+printed.

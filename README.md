@@ -76,6 +76,8 @@ The figures in the following table were made by `make datasheet` on commit b98e8
 
 The comparator stores its preamp's offset in every conversion on a finger capacitor between each preamp output and the latch, while the top switch shorts the inputs (design notes, entries 33 to 36). What is left is the latch's offset divided by the gain to its inputs. By source at typical, the offset went from 3.49 to 1.08 mV sigma (the preamp's input pair from 2.81 mV to 0.005 mV), and 100 draws at typical gave 3.25 mV before and 0.92 mV after, with 6 and 0 draws beyond 2.5 LSB, all on the schematic latch. With the preamp and the latch drawn, the three mismatch draws of the whole converter gave 151 for 150 and 723 for 722 with the other levels exact, then every level one code high (25 to 1000), then every level but 452 one code low (23 to 998). Over 10,000 model columns with the offset measured on the drawn preamp and latch and their own units, every column converts the eight levels within 2 LSB at every corner (`make column-yield`). With the latch on its schematic, two columns at ff missed, by 3 LSB at level 722 (design notes, entry 37). The supply current at typical rose from 27.2 to 28.5 uA with the larger latch and its drawn wiring, and to 40.0 uA with the drawn preamp at 1.6 times its first current (design notes, entry 41). The drawn latch moved the threshold after a high decision by up to 0.16 mV against after a low one, from 0.02 mV on its schematic, still within the row's 0.586 mV. Its cause in the layout was not traced.
 
+The input switches are sized for the column buffer's 5 kohm rather than for their own resistance (design notes, entry 42). At their first widths the voltage-dependent capacitance of their junctions and channels, charged through rin, gave 0.33, 0.68 and 0.28 LSB of harmonics 2 to 5 on the tracked charge of a full-scale 312.5 kHz sine (tt, ss, ff, bench tracking, which drives both sides through rin). At 0.07 um of NMOS and 0.25 um of PMOS a unit they give 0.093, 0.121 and 0.114 LSB, and the largest source that keeps the row at every corner is about 8 kohm. On 64 conversions of a 283.2 kHz sine at ss through 5 kohm (`make sine`), the transistors' SNDR rose from 58.57 to 61.23 dB and their HD3 fell from -63.4 to -77.3 dBc. The model now tracks the input through the network's own capacitance and resistance against level, and it follows the transistors within 0.1 dB of SNDR and 0.1 ns of sampling instant at tt and ss. The switches' gate drive fell from 1.03 to 0.46 pC a conversion and the Vref energy by about 3 %. Two aims of that record are missed at ss, harmonics 2 to 5 of the codes (0.321 LSB against 0.25) and SNDR against an ideal quantiser at the same sampling delay (2.05 dB under it against 1 dB), and stand in signoff/pending. A 64-point record of an ideal quantiser alone shows about 0.24 LSB of harmonics 2 to 5, so the tracking bench's row is the measure of the sampling network.
+
 The eight levels (codes 24, 150, 301, 452, 571, 722, 873 and 999) convert to exactly their ideal codes at all three corners. The stretch energy of 1.5 pJ is met at tt and ff and missed at ss, where the ideal switching of the larger unit alone takes 1.312 pJ. The energy is accounted for part by part in the design notes (entries 18, 21 and 31, the last with the estimated routes between the blocks, which added 0.03 pJ at typical). The array passes DRC in the kit's KLayout deck and in Magic's full rules with no error, and LVS matches its 612 units and 21 ports. It measures 216.7 x 77.6 um, and its worst group weight error is group 3 at +0.047 Cu at tt, against a bound of 0.12 Cu.
 
 The layout of the array is shown in the following picture, made by `make png` from the drawn GDS.
@@ -136,4 +138,4 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## 5 Open items
 
-signoff/pending, which CI prints, holds two rows, both on the drawn preamp and both for a reason in signoff itself. Signoff extracts the flattened GDS with Magic, and the kit's Magic technology extracts no cap_vpp device, so LVS never finds the preamp's two coupling capacitors (every other device matches). Standing in, layout/preamp.tcl writes Magic's extraction with the kit's capacitor cells kept as devices, which signoff's pex check matches to the schematic and which every bench simulates. That match finds both planted preamp faults, but signoff reports a netlist that does not match as an error of the check, not as a failure, so neither fault counts as caught. The preamp's configuration therefore ends in SIGNOFF OPEN. Every row of the specification has its bench and is met at every corner it is held at. The stretch energy of 1.5 pJ is missed at ss, which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners, the mismatch runs and the drawn comparator cells in doc/design_notes.rst.
+signoff/pending, which CI prints, holds three rows. Two are on the drawn preamp, both for a reason in signoff itself, and one holds the two missed aims of `make sine` (section 2). Signoff extracts the flattened GDS with Magic, and the kit's Magic technology extracts no cap_vpp device, so LVS never finds the preamp's two coupling capacitors (every other device matches). Standing in, layout/preamp.tcl writes Magic's extraction with the kit's capacitor cells kept as devices, which signoff's pex check matches to the schematic and which every bench simulates. That match finds both planted preamp faults, but signoff reports a netlist that does not match as an error of the check, not as a failure, so neither fault counts as caught. The preamp's configuration therefore ends in SIGNOFF OPEN. Every row of the specification has its bench and is met at every corner it is held at. The stretch energy of 1.5 pJ is missed at ss, which gates nothing. The datasheet is doc/datasheet.rst, with its table and curves made by `make datasheet`. The design review is kept in doc/design_review.rst, and the design failures met so far, the energy accounts, the crossing corners, the mismatch runs and the drawn comparator cells in doc/design_notes.rst.
