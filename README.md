@@ -92,7 +92,7 @@ The drawn latch (21.2 x 43.9 um, 934 um2) and preamp (88.4 x 76.2 um, 6736 um2) 
 
 The controller takes 169 cells and 2004 um2 after the stock OpenROAD flow (sky130hd, 78 s, in the CI run named above). Its worst slack with a 5 % derate is 2.59 ns for setup and 0.43 ns for hold at the slow corner, and 4.18 ns and 0.11 ns at the fast corner, with outputs due 5 ns after the falling edge. Its slowest output at the slow corner, autozero, comes 2.41 ns after the clock, within the 2.48 ns that the controller's bridges take in the whole-circuit benches.
 
-One whole-circuit run of nine conversions on one core took 4 min 17 s with the array, the preamp and the latch extracted (the ngspice part of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c --samples 0 -j 1` on commit 1e41253 with nothing else running, out folder build/runs/time6_drawn_preamp, 2026-12-25), within the plan's 5 minutes and its 4.5-minute aim. Drawing the preamp in took the run from 5 min 4 s with the latch alone drawn (commit 319584b, out folder build/runs/time5_drawn_latch) to 5 min 24 s, and 5 min 16 s once the extraction merged parallel fingers into one instance (92 to 38 instances); the bench's largest time step, which ngspice had taken from the 2 ns print step, is now left to the error control up to 10 ns, with the same codes and energy (design notes, entry 41). The convert bench also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI time on a clean clone is in the closing note of the issue that drew the preamp in.
+One whole-circuit run of nine conversions on one core took 4 min 18 s with the array, the preamp and the latch extracted and the narrow input switches (the ngspice part of `signoff sim signoff/cercapsar.toml convert --corner tt_1v80_27c --samples 0 -j 1` on commit e72fd72 with nothing else running, out folder build/runs/time7_narrow_switches, 2026-12-26), within the plan's 5 minutes and its 4.5-minute aim. Before the switches were narrowed it took 4 min 17 s (commit 1e41253, out folder build/runs/time6_drawn_preamp). The short sine, one whole-circuit run of nine conversions with the model's block runs beside it, took 4 min 32 s at tt with six other runs on the machine (out folder build/runs/short_final). Drawing the preamp in took the run from 5 min 4 s with the latch alone drawn (commit 319584b, out folder build/runs/time5_drawn_latch) to 5 min 24 s, and 5 min 16 s once the extraction merged parallel fingers into one instance (92 to 38 instances); the bench's largest time step, which ngspice had taken from the 2 ns print step, is now left to the error control up to 10 ns, with the same codes and energy (design notes, entry 41). The convert bench also runs its three mismatch draws at typical, so `signoff sim` of convert without `--samples 0` runs four whole-circuit runs. The CI time on a clean clone is in the closing note of the issue that drew the preamp in.
 
 Outside CI, the crossing corners (fast and hot at 1.62 V, and the passives against the transistors at both process extremes) and three mismatch draws of the whole converter at typical were run once and are recorded in the design notes (entries 20 and 22). The comparator offset and the unit mismatch at each corner are there too.
 
