@@ -2018,7 +2018,12 @@ The swing of the capacitance fell from 0.6 to 0.2 pF at every corner. The
 slowest time constant after the change is (5 kohm + 837 ohm) x 3.54 pF =
 20.7 ns at ss, so the 600 ns window holds 29 of them where a full-scale
 step needs 9.2 to settle to 0.1 LSB. sample_settling reads 1.1e-4, 9.4e-5
-and 6.1e-4 LSB at tt, ss and ff (out folder build/runs/sz_final).
+and 6.1e-4 LSB at tt, ss and ff (out folder build/runs/sz_final). At the
+crossing corners of ``make crossings`` (fast and hot at 1.62 V, slow and
+cold with the passives low, fast and hot with the passives high) tracking
+gives 0.142, 0.151 and 0.112 LSB and sample_settling at most 9.1e-4 LSB
+(``signoff sim sweep/crossings.toml`` on commit bb51ad1, out folder
+build/runs/crossings_sampling).
 
 **Charge.** convert at typical, before on a copy with the first cut's
 widths and after on commit 5528615. The switches' gate drive was measured
