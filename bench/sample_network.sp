@@ -74,10 +74,14 @@ xsl probe_in probe_out vdd 0 vdd 0 sample_switch units=1
 * Curves
 * ------------------------------------------------------------------------------
 * At each level, at 1 MHz: cap is imag(Y) / omega, where Y is the P side's
-* admittance at vinp, and delay is the held charge's lag behind vinp. path
-* is delay / cap, the resistance that puts that lag in series with rin. It
-* takes in the top switch and the wiring as well as the input switches,
-* whose on-resistance alone is ron.
+* admittance at vinp, and delay is the held charge's lag behind vinp, the
+* time constant of a single pole H = 1 / (1 + j omega delay), from the
+* imaginary part of 1 / H. Where the plates no longer follow (less than half
+* of H in phase, as with a switch cut off) the other side's coupling sets
+* the phase, so the time constant is taken from the loss of the pole
+* instead, which stays positive. path is delay / cap, the resistance that
+* puts that lag in series with rin. It takes in the top switch and the
+* wiring as well as the input switches, whose on-resistance alone is ron.
 
 .control
 set num_threads=1
@@ -113,7 +117,12 @@ while index < points
   let admittance = -i(vcol_p) / v(vinp)
   let transfer = v(track) / v(vinp)
   let cap_now = real(imag(admittance)) / (2 * pi * 1meg)
-  let delay_now = -real(imag(transfer) / real(transfer)) / (2 * pi * 1meg)
+  let in_phase = real(transfer)
+  if in_phase > 0.5
+    let delay_now = real(imag(1 / transfer)) / (2 * pi * 1meg)
+  else
+    let delay_now = sqrt(1 / mag(transfer)^2 - 1) / (2 * pi * 1meg)
+  end
   set acplot = $curplot
   setplot $curves
   let cap[index] = {$acplot}.cap_now

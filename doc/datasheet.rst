@@ -201,7 +201,7 @@ the input over that capacitance, so it includes the top switch's path.
      - 2.38 to 2.59
    * - Path resistance (ohm)
      - 310 to 389
-     - 415 to 837
+     - 414 to 837
      - 277 to 305
    * - Harmonics 2 to 5 of the tracked charge through 5 kohm, 312.5 kHz (LSB)
      - 0.093

@@ -2011,7 +2011,7 @@ the three corners:
      - 92
    * - Path resistance, after (ohm)
      - 310 to 389
-     - 415 to 837
+     - 414 to 837
      - 277 to 305
 
 The swing of the capacitance fell from 0.6 to 0.2 pF at every corner. The
@@ -2181,3 +2181,20 @@ top-switch openings, which trail the sampled instant by the network's 15 to
 19 ns of lag and so share none of the record's pattern. The one at the
 transistors' fitted sampling delay was added for that reason, and both are
 printed.
+
+**The planted input-switch fault at ss.** The first CI run with the new
+model (commit bb51ad1) reported input_switch_phase as not caught. With
+the PMOS of every input switch on the wrong phase, the NMOS alone cuts off
+above about 0.9 V at ss, and sample_network read a negative path
+resistance there (-1.1e9 ohm at 1.2 V), because the P plates no longer
+follow the input and the held charge's phase comes from the N side's
+coupling through the top plates. The model then stopped on its own check of
+the curve, so the row sndr had no value at ss and counted as an error, not
+as a failure, although the fault took the SNDR to 38.4 dB at tt. The bench
+now takes the pole's time constant from the imaginary part of 1 / H, and
+from its loss where less than half of H is in phase, so a cut-off path reads
+as a large positive resistance (1.95e9 ohm at 1.2 V). The model also
+tracks over no more than the six periods of the sample phase, so a network
+too slow for them is not given a longer window than the converter gives
+it. With the switches as designed the path resistance moved by less than
+0.03 % (414 to 837 ohm at ss).

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
 DRAWN_UNITS = 256
+SAMPLE_PERIODS = 6
 MISMATCH_SEED = 1
 
 
@@ -276,6 +277,7 @@ def parameters_from_runs(folder, results, netlist, environment):
         network_cap_f=caps,
         source_ohm=corner_value(environment, "rin"),
         open_delay_s=need(results["phases"], "top_open_delay_ns", "phases") * 1e-9,
+        track_s=SAMPLE_PERIODS / corner_value(environment, "fclk"),
     )
 
 

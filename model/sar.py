@@ -56,15 +56,16 @@ class Parameters:
     network_cap_f:       tuple = ()
     source_ohm:          float = 0.0
     open_delay_s:        float = 0.0
+    track_s:             float = 600e-9
     kt_c:                bool = True
 
     def __post_init__(self):
         for name in ("unit_f", "mismatch", "comparator_noise_v", "comparator_offset_v",
-                     "temperature_c", "vref", "vcm", "source_ohm", "open_delay_s"):
+                     "temperature_c", "vref", "vcm", "source_ohm", "open_delay_s", "track_s"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not np.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number: {value!r}")
-        for name in ("unit_f", "vref", "vcm"):
+        for name in ("unit_f", "vref", "vcm", "track_s"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive: {getattr(self, name)!r}")
         for name in ("mismatch", "comparator_noise_v", "source_ohm", "open_delay_s"):
@@ -194,8 +195,9 @@ def tracked_inputs(parameters, source_vd, instants):
     source_vd gives the differential source voltage at an array of times.
     Each side follows C(v) dv/dt = (vs - v) / (rin + R(v)) with the
     network's own curves, RK4 over the last TRACK_TAUS slowest time
-    constants before the instant. Without network curves the plates are
-    the source itself.
+    constants before the instant, or over the whole sample phase (track_s)
+    where that is shorter. Without network curves the plates are the
+    source itself.
     """
     instants = np.asarray(instants, dtype=float)
     if instants.ndim != 1 or not np.all(np.isfinite(instants)):
@@ -224,7 +226,9 @@ def tracked_inputs(parameters, source_vd, instants):
 
     # Steps of half the fastest time constant or less keep RK4 stable where
     # the path resistance spans a wide range, as with a switch cut off.
-    window = TRACK_TAUS * time_constant(parameters)
+    # A network too slow for the sample phase gets no more time than the
+    # converter gives it.
+    window = min(TRACK_TAUS * time_constant(parameters), parameters.track_s)
     steps = max(TRACK_STEPS, math.ceil(window / (0.5 * float(np.min(ohms * caps)))))
     step = window / steps
 

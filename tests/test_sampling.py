@@ -82,6 +82,20 @@ def test_cut_off_path_stays_stable(monkeypatch):
     assert vinn == pytest.approx(fine_n, abs=1e-5)
 
 
+@pytest.mark.parametrize("path_ohm, window", [(200.0, 12 * (SOURCE_OHM + 200.0) * CAP), (1e6, 600e-9)])
+def test_tracking_takes_no_more_than_the_sample_phase(path_ohm, window):
+    # the first call to the source holds the whole grid of the track phase
+    calls = []
+
+    def recorded(time):
+        calls.append(np.min(time))
+        return sine(time)
+
+    slow = parameters(network_ohm=(path_ohm, path_ohm))
+    sar.tracked_inputs(slow, recorded, INSTANTS[:1])
+    assert INSTANTS[0] - calls[0] == pytest.approx(window, rel=1e-9)
+
+
 def test_path_resistance_adds_to_the_source():
     # the same time constant from the source or from the path
     split = parameters(source_ohm=2600.0, network_ohm=(2600.0, 2600.0))
@@ -223,7 +237,8 @@ def block_folder(tmp_path):
               for plate in sar.PLATES for unit in range(sar.IDEAL_UNITS[plate])]
     netlist.write_text("\n".join(lines + [".ends"]) + "\n")
     write_network(tmp_path / "network.dat", [(0.0, 3e-12, 250.0), (1.2, 3.6e-12, 210.0)])
-    environment = {"SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.6", "SIGNOFF_RIN": "5000"}
+    environment = {"SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.6", "SIGNOFF_RIN": "5000",
+                   "SIGNOFF_FCLK": "10e6"}
     return netlist, environment
 
 
@@ -234,6 +249,8 @@ def test_block_runs_give_the_network_and_opening(tmp_path):
     assert found.network_cap_f == pytest.approx((3e-12, 3.6e-12))
     assert found.network_ohm == pytest.approx((250.0, 210.0))
     assert found.source_ohm == 5000.0
+    # six periods of the 10 MHz clock
+    assert found.track_s == pytest.approx(600e-9)
 
 
 def test_unprinted_opening_fails(tmp_path):
