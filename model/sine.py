@@ -464,7 +464,7 @@ def summary(out):
         "plus its own top-switch delay, on an array without mismatch or noise. One ideal quantiser "
         "takes the source sine at the transistors' top-switch openings, and another at the "
         "nominal instants moved by the transistors' fitted sampling delay, which shares the "
-        "record's pattern of phases; a 64-point record's SNDR moves by up to 1.8 dB with a pure "
+        "record's pattern of phases. A 64-point record's SNDR moves by about 2 dB with a pure "
         "delay alone.",
         "",
         "The figures of each run are given in the table below.",

@@ -100,6 +100,15 @@ def write_table(path, table):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def short_run():
+    """The short sine, its synthetic transistor run and what is read from it."""
+    frequency, nominal, phase, source = short_source()
+    table = sine_table(CODES, source)
+    starts, codes, instants, sampled = sine.transistor_samples(table, VDD, FCLK, len(CODES))
+    transistor = {"codes": codes, "instants": instants, "sampled": sampled}
+    return frequency, nominal, phase, source, starts, instants, transistor
+
+
 def short_source():
     frequency = sine.SHORT_CYCLES / sine.SHORT_CONVERSIONS * FCLK / 16
     nominal = sine.nominal_instants(sine.SHORT_CONVERSIONS, FCLK)
@@ -332,10 +341,7 @@ def test_empty_or_garbled_table_fails(tmp_path, text):
 
 
 def test_model_on_the_same_instants(lagging):
-    frequency, nominal, phase, source = short_source()
-    table = sine_table(CODES, source)
-    starts, codes, instants, sampled = sine.transistor_samples(table, VDD, FCLK, len(CODES))
-    transistor = {"codes": codes, "instants": instants, "sampled": sampled}
+    frequency, nominal, phase, source, starts, instants, transistor = short_run()
     figures, rows = sine.compare(parameters(), source, frequency, phase, nominal, starts, transistor)
 
     # the stand-in lags as the synthetic run does, so both sample the source
@@ -358,10 +364,7 @@ def test_model_on_the_same_instants(lagging):
 
 
 def test_model_instant_moved_by_1_ns_shows_as_a_1_ns_gap(lagging):
-    frequency, nominal, phase, source = short_source()
-    table = sine_table(CODES, source)
-    starts, codes, instants, sampled = sine.transistor_samples(table, VDD, FCLK, len(CODES))
-    transistor = {"codes": codes, "instants": instants, "sampled": sampled}
+    frequency, nominal, phase, source, starts, instants, transistor = short_run()
     base, _ = sine.compare(parameters(), source, frequency, phase, nominal, starts, transistor)
     moved, _ = sine.compare(parameters(open_delay_s=OPENING + 1e-9), source, frequency, phase, nominal,
                             starts, transistor)
@@ -371,10 +374,7 @@ def test_model_instant_moved_by_1_ns_shows_as_a_1_ns_gap(lagging):
 
 
 def test_model_without_a_network_samples_the_source_itself():
-    frequency, nominal, phase, source = short_source()
-    table = sine_table(CODES, source)
-    starts, codes, instants, sampled = sine.transistor_samples(table, VDD, FCLK, len(CODES))
-    transistor = {"codes": codes, "instants": instants, "sampled": sampled}
+    frequency, nominal, phase, source, starts, instants, transistor = short_run()
     figures, rows = sine.compare(parameters(), source, frequency, phase, nominal, starts, transistor)
     assert figures["model_delay_ns"] == pytest.approx((SAMPLE_LATE + OPENING) * 1e9, abs=1e-9)
     assert figures["sampling_delay_gap_ns"] == pytest.approx(LAG * 1e9, abs=1e-5)
