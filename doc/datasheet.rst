@@ -95,7 +95,9 @@ source impedances are those of the benches.
 The kit characterises its 1.8 V devices up to 1.95 V. The highest supply of
 the operating range, 1.98 V, reaches 2.005 V with 25 mV of ripple, so at that
 corner the devices run beyond the range in which the kit's models are
-characterised. No device of the converter sees more than vdd.
+characterised. The internal nodes of the long-channel delay inverters in
+smp_top, smp and smp_drv swing beyond both rails at each sample edge, while
+the inverter's input moves, so those devices see more than vdd.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +231,11 @@ table. The model's figures are the worst and median SNDR of 200 mismatch
 draws and the median HD3 for the sine of section 5 (``signoff sim
 signoff/cercapsar.toml model --corner tt_1v80_27c,ss_1v62_m20c --at
 rin=200,1000,5000`` on commit 1727bd1, out folder build/runs/model_rin).
-The transistors' figures are those of ``make sine`` (64 conversions of a
-283.2 kHz sine of 1.19 V peak, without mismatch), a record whose own
-pattern of phases moves its SNDR by about 1 dB.
+The transistors' figures are those of ``make sine`` on commit 6436856 (64
+conversions of a 283.2 kHz sine of 1.19 V peak, without mismatch; design
+notes, entry 42), a record whose own pattern of phases moves its SNDR by
+about 2 dB. ``make sine`` records tt through 5 kohm and ss through 5 and 1
+kohm only, so the other transistor cells hold no figure.
 
 .. list-table::
    :header-rows: 1
@@ -245,18 +249,18 @@ pattern of phases moves its SNDR by about 1 dB.
    * - 200 ohm
      - 60.77 / 61.10, -85.4
      - 60.36 / 60.55, -72.0
-     -
-     -
+     - not recorded
+     - not recorded
    * - 1 kohm
      - 60.79 / 61.09, -83.8
      - 60.39 / 60.65, -73.7
-     -
-     - SINE_SS_1K
+     - not recorded
+     - 61.27, -74.0
    * - 5 kohm
      - 60.68 / 61.01, -78.2
      - 60.33 / 60.55, -86.1
-     - SINE_TT_5K
-     - SINE_SS_5K
+     - 61.31, -74.5
+     - 61.23, -77.3
 
 8. Comparator offset
 ====================

@@ -106,8 +106,10 @@ it.
      - At ff, 1.98 V with 25 mV of ripple the 1.8 V devices see 2.005 V,
        above the 1.95 V up to which the kit characterises them.
      - moderate
-     - None in the design, because the supply range is fixed. Every device
-       stays within vdd.
+     - None in the design, because the supply range is fixed. The internal
+       nodes of the long-channel delay inverters in smp_top, smp and smp_drv
+       swing beyond both rails at each sample edge, so those devices see more
+       than vdd.
      - The datasheet's absolute-maximum table states it.
    * - R1
      - A group 5 LSB short of its step passes dac_steps, and the eight
