@@ -234,8 +234,7 @@ rin=200,1000,5000`` on commit 1727bd1, out folder build/runs/model_rin).
 The transistors' figures are those of ``make sine`` on commit 6436856 (64
 conversions of a 283.2 kHz sine of 1.19 V peak, without mismatch; design
 notes, entry 42), a record whose own pattern of phases moves its SNDR by
-about 2 dB. ``make sine`` records tt through 5 kohm and ss through 5 and 1
-kohm only, so the other transistor cells hold no figure.
+about 2 dB.
 
 .. list-table::
    :header-rows: 1
